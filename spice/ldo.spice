@@ -2,8 +2,11 @@
 
 .subckt ldo VIN GND VOUT VSENSE VREF IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
-* bias and hold
-Xbias VIN GND IBIAS vbn vcn vbp vcp VG ldo_bias
+* bias
+Xbias VIN GND IBIAS vbn vcn vbp vcp ldo_bias
+
+* start-up hold
+Xhold VIN GND vbn vbp vcn VG ldo_hold
 
 * error amplifier, FB on the input that drives the load diode side
 Xea VIN GND FB VREF VG vbn vcn vbp vcp ldo_ea
