@@ -12,25 +12,18 @@ Istep vout 0 pwl(0 0 20u 0 21u 9.9m 60u 9.9m 61u 0)
 + v(xdut.xea.d1) v(xdut.xea.l1) v(xdut.xea.l2)
 
 .control
-.include optran.inc
-* read saturation voltages at the light-load operating point
-* keep them in the constants plot, which every later plot can read
-op
-setplot const
-let sat_mt = abs(@n.xdut.xea.xmt.nsg13_hv_pmos[vdss])
-let sat_mtc = abs(@n.xdut.xea.xmtc.nsg13_hv_pmos[vdss])
-let sat_ms1 = abs(@n.xdut.xea.xms1.nsg13_hv_nmos[vdss])
-let sat_ms2 = abs(@n.xdut.xea.xms2.nsg13_hv_nmos[vdss])
-let sat_mc1 = abs(@n.xdut.xea.xmc1.nsg13_hv_nmos[vdss])
-let sat_mc2 = abs(@n.xdut.xea.xmc2.nsg13_hv_nmos[vdss])
-let sat_ml1 = abs(@n.xdut.xea.xml1.nsg13_hv_pmos[vdss])
-let sat_ml2 = abs(@n.xdut.xea.xml2.nsg13_hv_pmos[vdss])
-let sat_mlc1 = abs(@n.xdut.xea.xmlc1.nsg13_hv_pmos[vdss])
-let sat_mlc2 = abs(@n.xdut.xea.xmlc2.nsg13_hv_pmos[vdss])
-print sat_mt sat_mtc sat_ms1 sat_ms2 sat_mc1 sat_mc2 sat_ml1 sat_ml2 sat_mlc1 sat_mlc2
+* find the mirror devices by their nets
+* An extracted amplifier renames its devices, so each is found by its gate
+* and channel nets, and its saturation voltage is saved through the step.
+shell rm -f mirrors_save.cir mirrors_sat.cir
+listing e > mirrors_listing.txt
+shell tclsh $ROOT/benches/mirrors.tcl mirrors_listing.txt mirrors mt:xdut.vbp:vin:xdut.xea.ts mtc:xdut.vcp:xdut.xea.ts:xdut.xea.tail ms1:xdut.vbn:0:xdut.xea.f1 ms2:xdut.vbn:0:xdut.xea.f2 mc1:xdut.vcn:xdut.xea.f1:xdut.xea.d1 mc2:xdut.vcn:xdut.xea.f2:xdut.vg ml1:xdut.xea.d1:vin:xdut.xea.l1 ml2:xdut.xea.d1:vin:xdut.xea.l2 mlc1:xdut.vcp:xdut.xea.l1:xdut.xea.d1 mlc2:xdut.vcp:xdut.xea.l2:xdut.vg
+source mirrors_save.cir
 
 * step the load
+.include optran.inc
 tran 5n 100u
+source mirrors_sat.cir
 
 * Figure
 .include mirrors.meas

@@ -19,7 +19,9 @@ Xpass VIN VG VOUT ldo_pass
 * pair's gm is highest, and feeds most of a fast VOUT drop to the gate. The
 * 8 kOhm puts a left-half-plane zero near 2.2 MHz, which buys back the phase
 * lost to the light-load output pole.
-XCc VG vz cap_cmim w=77.4e-6 l=77.4e-6 m=1
+* Two units, because one of 77.4 um square would pass the kit's largest MIM
+XCc1 VG vz cap_cmim w=54.7e-6 l=54.7e-6 m=1
+XCc2 VG vz cap_cmim w=54.7e-6 l=54.7e-6 m=1
 XRz vz VOUT GND rppd w=1e-6 l=30.5e-6 m=1 b=0
 
 * feedback divider and trim
