@@ -7,8 +7,11 @@ NETLIST := build/netlist
 LEAVES := ldo_pass ldo_ea ldo_bias ldo_hold ldo_divider ldo_trim_mux ldo_cout
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))
 TCLSH ?= tclsh
+LAYOUTS := ldo_bias
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists schematics sim test test-trim signoff clean
+.PHONY: all netlists schematics layout layout-png sim test test-trim signoff clean
 
 all: netlists
 
@@ -31,6 +34,23 @@ $(NETLIST)/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 netlists: $(NETLISTS)
+
+# Layouts from Magic
+# Magic runs in build/gds, where each script writes its own cell.
+build/gds/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p build/gds
+	rm -f $@
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null
+	@test -s $@ || { echo "Magic wrote no GDS for $*"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+layout: $(addprefix build/gds/,$(addsuffix .gds,$(LAYOUTS)))
+
+doc/layout/%.png: build/gds/%.gds layout/png.py
+	@mkdir -p doc/layout
+	$(PYTHON_EXE) layout/png.py $< $@
+
+layout-png: $(addprefix doc/layout/,$(addsuffix .png,$(LAYOUTS)))
 
 sim: netlists
 	signoff sim signoff/ldo.toml startup --corner tt

@@ -1,0 +1,215 @@
+# ldo_bias layout
+
+# Device sizes in um, as in the schematic
+# Matched mirror devices are drawn as equal parallel units of width W/units.
+set devices {
+    MB0 sg13_hv_nmos 10    5   4
+    MB1 sg13_hv_nmos 5     5   2
+    MB5 sg13_hv_nmos 2.5   5   1
+    MB4 sg13_hv_nmos 2.5   20  1
+    MB2 sg13_hv_pmos 37.5  3   6
+    MB3 sg13_hv_pmos 18.75 3   3
+    MB6 sg13_hv_pmos 7.7   6.7 1
+    DN  sg13_hv_nmos 2.5   5   1
+    DP  sg13_hv_pmos 6.25  3   1
+}
+set rf_size {w 1 l 20}
+
+# Terminal nets: drain gate source
+set nets {
+    MB0 {IBIAS IBIAS GND} MB1 {vbp vbn GND} MB5 {vcp vbn GND} MB4 {vcn vcn GND}
+    MB2 {vbp vbp VIN} MB3 {vcn vbp VIN} MB6 {vcp vcp VIN}
+    DN {GND GND GND} DP {VIN VIN VIN}
+}
+
+# Rows, reference in the centre and dummies at the ends
+# MB0, MB1 and MB5 share one centroid, as do MB2 and MB3.
+set nmos_row {DN MB4 MB1 MB0 MB0 MB5 MB0 MB0 MB1 DN}
+set pmos_row {DP MB3 MB2 MB2 MB2 MB3 MB2 MB2 MB2 MB3 MB6 DP}
+
+# Placement in um
+set gap 1.18
+set nmos_y 0
+set pmos_y 22.0
+set rf_y -4.0
+set ring_width 0.5
+set nmos_bus {GND 4.0 IBIAS 5.2 vbn 6.4 vcn 7.6 vbp 8.8 vcp 10.0}
+set pmos_bus {vcp 11.8 vcn 13.0 vbp 14.2 VIN 15.4}
+set bus_width 0.6
+set ports {VIN GND IBIAS vbn vcn vbp vcp}
+
+# Open the top cell
+load ldo_bias -silent
+snap internal
+units microns
+
+# Paint one rectangle, corners in um
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Draw a via cut centred on a point
+# Pads of 0.4 um keep a lone via within the metal area rule (0.144 um²).
+proc via {type x y} {
+    set lower [dict get {via1 metal1 via2 metal2 via3 metal3 via4 metal4} $type]
+    set upper [dict get {via1 metal2 via2 metal3 via3 metal4 via4 metal5} $type]
+    rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Draw a vertical wire on one metal from y1 to y2
+proc vwire {layer x y1 y2} {
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    rect $layer [expr {$x - 0.1}] [expr {$y1 - 0.15}] [expr {$x + 0.1}] [expr {$y2 + 0.15}]
+}
+
+# Make one cell for each device size
+set count 0
+proc cell_of {type params} {
+    global cells count
+    set key "$type $params"
+    if {![info exists cells($key)]} {
+        set instance tmp[incr count]
+        box 0 0 0 0
+        magic::gencell sg13g2::$type $instance {*}[dict merge [sg13g2::${type}_defaults] $params]
+        set cells($key) [instance list celldef $instance]
+        select cell $instance
+        delete
+    }
+    return $cells($key)
+}
+
+# Width of one unit's diffusion along the row
+proc unit_length {name} {
+    global size
+    return [expr {[lindex $size($name) 2] + 0.68}]
+}
+
+foreach {name type w l units} $devices {
+    set size($name) [list $type [expr {double($w) / $units}] $l]
+}
+
+# Place a row of units and wire each terminal to its bus
+# The kit's generator puts the drain and source strips 0.19 um outside the
+# channel and the gate pads 0.22 um beyond it. Drain and source are taken up
+# at the device centre, the gate at its pad on the side facing the buses.
+proc place_row {row y direction buses} {
+    global size nets gap
+    set width 0
+    foreach name $row {
+        set width [expr {$width + [unit_length $name] + $gap}]
+    }
+    set x [expr {-($width - $gap) / 2.0}]
+    foreach name $row {
+        lassign $size($name) type w l
+        set length [unit_length $name]
+        set xc [expr {$x + $length / 2.0}]
+        set cell [cell_of $type [list w $w l $l nf 1 guard 0]]
+        getcell $cell child 0 0 parent ${xc}um ${y}um
+        lassign [dict get $nets $name] drain gate source
+        set pad [expr {$y + $direction * ($w / 2.0 + 0.22)}]
+        foreach net [list $drain $gate $source] \
+                xt [list [expr {$xc - $l / 2.0 - 0.19}] $xc [expr {$xc + $l / 2.0 + 0.19}]] \
+                yt [list $y $pad $y] {
+            set yb [dict get $buses $net]
+            via via2 $xt $yt
+            vwire metal3 $xt $yt $yb
+            via via3 $xt $yb
+        }
+        set x [expr {$x + $length + $gap}]
+    }
+    return [list [expr {-($width - $gap) / 2.0}] [expr {($width - $gap) / 2.0}]]
+}
+
+# Draw a tie ring of diffusion with a contact strip and metal1 over it
+proc ring {diff contact x1 y1 x2 y2} {
+    global ring_width
+    set h [expr {$ring_width / 2.0}]
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $ring_width}] \
+                            $x1 [expr {$y2 - $ring_width}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1 + $ring_width}] $y2 \
+                            [expr {$x2 - $ring_width}] $y1 $x2 $y2] {
+        rect $diff $a $b $c $d
+        rect metal1 $a $b $c $d
+    }
+    set inset [expr {$ring_width + 0.2}]
+    rect $contact [expr {$x1 + $inset}] [expr {$y1 + $h - 0.08}] [expr {$x2 - $inset}] [expr {$y1 + $h + 0.08}]
+    rect $contact [expr {$x1 + $inset}] [expr {$y2 - $h - 0.08}] [expr {$x2 - $inset}] [expr {$y2 - $h + 0.08}]
+    rect $contact [expr {$x1 + $h - 0.08}] [expr {$y1 + $inset}] [expr {$x1 + $h + 0.08}] [expr {$y2 - $inset}]
+    rect $contact [expr {$x2 - $h - 0.08}] [expr {$y1 + $inset}] [expr {$x2 - $h + 0.08}] [expr {$y2 - $inset}]
+}
+
+# Place the NMOS row and the PMOS row
+lassign [place_row $nmos_row $nmos_y 1 $nmos_bus] nmos_left nmos_right
+lassign [place_row $pmos_row $pmos_y -1 $pmos_bus] pmos_left pmos_right
+
+# Place RF under the centre of the NMOS row
+# Its contact heads lie 0.24 um beyond the body, and are taken up to metal5,
+# which crosses the buses of the other nets.
+set rf_cell [cell_of rppd [dict merge $rf_size {bar 0 guard 0 nx 1}]]
+getcell $rf_cell 90 child 0 0 parent 0um ${rf_y}um
+set rf_end [expr {[dict get $rf_size l] / 2.0 + 0.24}]
+foreach net {IBIAS vbn} x [list [expr {-$rf_end}] $rf_end] {
+    via via2 $x $rf_y
+    via via3 $x $rf_y
+    via via4 $x $rf_y
+    vwire metal5 $x $rf_y [dict get $nmos_bus $net]
+    via via4 $x [dict get $nmos_bus $net]
+}
+
+# Draw the substrate ring round the NMOS row and RF
+set nmos_ring [list [expr {$nmos_left - 1.5}] -6.7 [expr {$nmos_right + 1.5}] 3.0]
+ring hvpsubdiff hvpsubdiffcont {*}$nmos_ring
+
+# Draw the well and its tie ring round the PMOS row
+set pmos_ring [list [expr {$pmos_left - 1.5}] [expr {$pmos_y - 5.6}] [expr {$pmos_right + 1.5}] [expr {$pmos_y + 5.6}]]
+ring hvnsubdiff hvnsubdiffcont {*}$pmos_ring
+lassign $pmos_ring x1 y1 x2 y2
+rect nwell [expr {$x1 - 0.62}] [expr {$y1 - 0.62}] [expr {$x2 + 0.62}] [expr {$y2 + 0.62}]
+
+# Tie each ring to its bus at both ends
+foreach {ring_box edge net buses} [list $nmos_ring 3 GND $nmos_bus $pmos_ring 1 VIN $pmos_bus] {
+    set y [expr {[lindex $ring_box $edge] + ($edge == 3 ? -0.25 : 0.25)}]
+    foreach x [list [expr {[lindex $ring_box 0] + 0.25}] [expr {[lindex $ring_box 2] - 0.25}]] {
+        via via1 $x $y
+        via via2 $x $y
+        vwire metal3 $x $y [dict get $buses $net]
+        via via3 $x [dict get $buses $net]
+    }
+}
+
+# Draw the buses and join the nets shared by both rows at the left
+set left [expr {min([lindex $nmos_ring 0], [lindex $pmos_ring 0]) - 4.5}]
+set right [expr {max([lindex $nmos_ring 2], [lindex $pmos_ring 2])}]
+foreach buses [list $nmos_bus $pmos_bus] {
+    foreach {net y} $buses {
+        rect metal4 $left [expr {$y - $bus_width / 2.0}] $right [expr {$y + $bus_width / 2.0}]
+    }
+}
+set x [expr {$left + 0.5}]
+foreach net {vcp vcn vbp} {
+    via via3 $x [dict get $nmos_bus $net]
+    via via3 $x [dict get $pmos_bus $net]
+    vwire metal3 $x [dict get $nmos_bus $net] [dict get $pmos_bus $net]
+    set x [expr {$x + 1.0}]
+}
+
+# Label the ports on their buses
+set index 0
+foreach net $ports {
+    if {[dict exists $nmos_bus $net]} {
+        set y [dict get $nmos_bus $net]
+    } else {
+        set y [dict get $pmos_bus $net]
+    }
+    box ${left}um ${y}um ${left}um ${y}um
+    label $net c metal4
+    port make [incr index]
+}
+
+# Write the GDS
+select clear
+gds write ldo_bias.gds
+quit -noprompt
