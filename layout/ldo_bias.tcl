@@ -9,7 +9,7 @@ set devices {
     MB4 sg13_hv_nmos 2.5   20  1
     MB2 sg13_hv_pmos 37.5  3   6
     MB3 sg13_hv_pmos 18.75 3   3
-    MB6 sg13_hv_pmos 7.7   6.7 1
+    MB6 sg13_hv_pmos 9.1   5.7 1
     DN  sg13_hv_nmos 2.5   5   1
     DP  sg13_hv_pmos 6.25  3   1
 }

@@ -50,12 +50,12 @@ C {lab_pin.sym} 420 -190 0 1 {name=l21 lab=GND}
 C {lab_pin.sym} 420 -220 0 1 {name=l22 lab=GND}
 T {W/L of 1/8 sets vcn so the sinks sit near 58 mV above saturation at ff, 125 C; 50 um2 keeps its sigma Vt near 1.4 mV} 460 -230 0 0 0.25 0.25 {}
 T {Cascode gate for the tail and load, 1.25 uA} 900 -400 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -340 0 0 {name=MB6 l=6.7u w=7.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -340 0 0 {name=MB6 l=5.7u w=9.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -370 0 1 {name=l23 lab=VIN}
 C {lab_pin.sym} 880 -340 0 0 {name=l24 lab=vcp}
 C {lab_pin.sym} 920 -310 0 1 {name=l25 lab=vcp}
 C {lab_pin.sym} 920 -340 0 1 {name=l26 lab=VIN}
-T {W/L 1.15 splits the load stack, ML 14 mV and MLC 9 mV above saturation at ff, 125 C and 0.1 mA; 52 um2 for sigma Vt near 0.9 mV} 960 -350 0 0 0.25 0.25 {}
+T {W/L 1.6 splits the load stack, ML and MLC 17 to 20 mV above saturation through the load step at ff, 125 C; 52 um2 for sigma Vt near 0.9 mV} 960 -350 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -220 0 0 {name=MB5 l=5u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -250 0 1 {name=l27 lab=vcp}
 C {lab_pin.sym} 880 -220 0 0 {name=l28 lab=vbn}

@@ -21,12 +21,12 @@ C {lab_pin.sym} -20 -500 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 -470 0 1 {name=l3 lab=ts}
 C {lab_pin.sym} 20 -500 0 1 {name=l4 lab=VIN}
 T {40 uA, 16x the 2.5 uA reference, Vov 0.13 V} 60 -510 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -380 0 0 {name=MTC l=0.5u w=120u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -380 0 0 {name=MTC l=0.5u w=300u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -410 0 1 {name=l5 lab=ts}
 C {lab_pin.sym} -20 -380 0 0 {name=l6 lab=vcp}
 C {lab_pin.sym} 20 -350 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 20 -380 0 1 {name=l8 lab=VIN}
-T {cascode in weak inversion, same density as MLC} 60 -390 0 0 0.25 0.25 {}
+T {cascode in weak inversion, wide so ts sits 40 mV above the saturation of MT with vcp set for the load} 60 -390 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -500 0 0 {name=CT model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -530 0 1 {name=l9 lab=ts}
 C {lab_pin.sym} 400 -470 0 1 {name=l10 lab=VIN}
@@ -77,25 +77,25 @@ C {lab_pin.sym} 1000 -30 0 1 {name=l37 lab=f2}
 C {lab_pin.sym} 1000 30 0 1 {name=l38 lab=GND}
 T {0.15 pF folding-node clamps, pole above 60 MHz} 800 -70 0 0 0.25 0.25 {}
 T {Load, wide-swing cascode mirror} 0 260 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 340 0 0 {name=ML1 l=3u w=150u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 340 0 0 {name=ML1 l=1.5u w=150u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 310 0 1 {name=l39 lab=VIN}
 C {lab_pin.sym} -20 340 0 0 {name=l40 lab=d1}
 C {lab_pin.sym} 20 370 0 1 {name=l41 lab=l1}
 C {lab_pin.sym} 20 340 0 1 {name=l42 lab=VIN}
-T {10 uA, Vov 0.13 V, 450 um2 for 0.3 mV at FB} 60 330 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 340 0 0 {name=ML2 l=3u w=150u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {10 uA near weak inversion, W/L 100 for a low saturation voltage, 225 um2 for 0.2 mV at FB, and half the gate capacitance of L = 3 um on d1} 60 330 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 340 0 0 {name=ML2 l=1.5u w=150u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 310 0 1 {name=l43 lab=VIN}
 C {lab_pin.sym} 380 340 0 0 {name=l44 lab=d1}
 C {lab_pin.sym} 420 370 0 1 {name=l45 lab=l2}
 C {lab_pin.sym} 420 340 0 1 {name=l46 lab=VIN}
 T {matched to ML1} 460 330 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 480 0 0 {name=MLC1 l=0.5u w=40u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 480 0 0 {name=MLC1 l=0.5u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l47 lab=l1}
 C {lab_pin.sym} -20 480 0 0 {name=l48 lab=vcp}
 C {lab_pin.sym} 20 510 0 1 {name=l49 lab=d1}
 C {lab_pin.sym} 20 480 0 1 {name=l50 lab=VIN}
-T {weak inversion, keeps the stack near 0.3 V when hot} 60 470 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 480 0 0 {name=MLC2 l=0.5u w=40u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak inversion, W/L 160 keeps the stack near 0.3 V when hot} 60 470 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 480 0 0 {name=MLC2 l=0.5u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 450 0 1 {name=l51 lab=l2}
 C {lab_pin.sym} 380 480 0 0 {name=l52 lab=vcp}
 C {lab_pin.sym} 420 510 0 1 {name=l53 lab=OUT}
