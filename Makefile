@@ -7,8 +7,14 @@ NETLIST := build/netlist
 LEAVES := ldo_pass ldo_ea ldo_bias ldo_hold ldo_divider ldo_trim_mux ldo_cout
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))
 TCLSH ?= tclsh
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# Drawn cells: layout/CELL.tcl draws CELL and writes build/gds/CELL.gds
+LAYOUTS := ldo_ea
+GDS := $(addprefix build/gds/,$(addsuffix .gds,$(LAYOUTS)))
+PNGS := $(addprefix doc/layout/,$(addsuffix .png,$(LAYOUTS)))
 
-.PHONY: all netlists schematics sim test test-trim signoff clean
+.PHONY: all netlists schematics layout layout-png sim test test-trim signoff clean
 
 all: netlists
 
@@ -31,6 +37,22 @@ $(NETLIST)/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 netlists: $(NETLISTS)
+
+# Layouts from Magic scripts, in batch; a script that stops writes no GDS
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "magic wrote no GDS for $*"; exit 1; }
+
+layout: $(GDS)
+
+# Pictures of the layouts, committed under doc/layout
+doc/layout/%.png: build/gds/%.gds layout/png.py
+	@mkdir -p doc/layout
+	$(PYTHON_EXE) layout/png.py $< $@
+
+layout-png: $(PNGS)
 
 sim: netlists
 	signoff sim signoff/ldo.toml startup --corner tt

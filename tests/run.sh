@@ -21,6 +21,7 @@ step() {
 }
 
 step netlists make netlists
+step layouts make layout
 step "trim procedure tests" tclsh tests/all.tcl
 
 # Sign off every configuration of the project

@@ -115,13 +115,3 @@ C {lab_pin.sym} 780 -240 0 0 {name=l60 lab=vbp}
 C {lab_pin.sym} 820 -210 0 1 {name=l61 lab=INP}
 C {lab_pin.sym} 820 -240 0 1 {name=l62 lab=VIN}
 T {About 30 nA. Pulls FB above VREF whenever the trim switches are open at low VIN, so the loop turns the pass device down. Costs 0.3 mV through the divider.} 860 -250 0 0 0.25 0.25 {}
-T {Wire loads} 800 -160 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 800 -100 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 800 -130 0 1 {name=l63 lab=OUT}
-C {lab_pin.sym} 800 -70 0 1 {name=l64 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1000 -100 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 -130 0 1 {name=l65 lab=INP}
-C {lab_pin.sym} 1000 -70 0 1 {name=l66 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1200 -100 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1200 -130 0 1 {name=l67 lab=d1}
-C {lab_pin.sym} 1200 -70 0 1 {name=l68 lab=VIN}
