@@ -7,9 +7,11 @@ NETLIST := build/netlist
 LEAVES := ldo_pass ldo_ea ldo_bias ldo_hold ldo_divider ldo_trim_mux ldo_cout
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))
 TCLSH ?= tclsh
-LAYOUTS := ldo_bias
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := ldo_ea ldo_bias
+GDS := $(addprefix build/gds/,$(addsuffix .gds,$(LAYOUTS)))
+PNGS := $(addprefix doc/layout/,$(addsuffix .png,$(LAYOUTS)))
 
 .PHONY: all netlists schematics layout layout-png sim test test-trim signoff clean
 
@@ -35,22 +37,24 @@ $(NETLIST)/%.spice: xschem/%.sch
 
 netlists: $(NETLISTS)
 
-# Layouts from Magic
-# Magic runs in build/gds, where each script writes its own cell.
+# Layouts from Magic scripts, run in build/gds
+# A script that stops writes no GDS. Magic writes rppd without EXTBlock, so
+# extblock.py adds it over every resistor body.
 build/gds/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p build/gds
-	rm -f $@
-	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null
-	@test -s $@ || { echo "Magic wrote no GDS for $*"; exit 1; }
+	@rm -f $@
+	cd build/gds && GDS=$(abspath $@) magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null
+	@test -s $@ || { echo "magic wrote no GDS for $*"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
-layout: $(addprefix build/gds/,$(addsuffix .gds,$(LAYOUTS)))
+layout: $(GDS)
 
+# Pictures of the layouts, committed under doc/layout
 doc/layout/%.png: build/gds/%.gds layout/png.py
 	@mkdir -p doc/layout
 	$(PYTHON_EXE) layout/png.py $< $@
 
-layout-png: $(addprefix doc/layout/,$(addsuffix .png,$(LAYOUTS)))
+layout-png: $(PNGS)
 
 sim: netlists
 	signoff sim signoff/ldo.toml startup --corner tt
