@@ -4,6 +4,9 @@ LieTrimLdo gate voltages of every device
 VINSRC vin 0 PWL(0 0 10u {vdd})
 .include pins.inc
 
+* macro top level over its leaf cells
+.include ../spice/ldo.spice
+
 * Macro with the host's sense connection and 1 mA load
 Xdut vin 0 vout vout vref ibias trim4 trim3 trim2 trim1 trim0 ldo
 Rload vout 0 1.2k

@@ -3,6 +3,9 @@
 
 Vin vin 0 {vdd}
 .include pins.inc
+* macro top level over its leaf cells
+.include ../spice/ldo.spice
+
 Xdut vin 0 vout vsense vref ibias trim4 trim3 trim2 trim1 trim0 ldo
 
 * Load the output with a resistor, because an ideal current sink stalls the operating point at 10 mA

@@ -3,6 +3,9 @@
 
 Vin vin 0 {vdd}
 .include pins.inc
+* macro top level over its leaf cells
+.include ../spice/ldo.spice
+
 Xdut vin 0 vout vout vref ibias trim4 trim3 trim2 trim1 trim0 ldo
 * light load as a resistor, so the operating point converges, and the step as a current
 Rload vout 0 12k

@@ -12,6 +12,9 @@ Rt3_a 0 trim3_a 1k
 Rt2_a 0 trim2_a 1k
 Rt1_a 0 trim1_a 1k
 Rt0_a 0 trim0_a 1k
+* macro top level over its leaf cells
+.include ../spice/ldo.spice
+
 Xdut_a vin_a 0 vout_a vout_a vref_a ibias_a trim4_a trim3_a trim2_a trim1_a trim0_a ldo
 Rload_a vout_a 0 1.2k
 

@@ -95,7 +95,7 @@ proc bench::connections {ports} {
 }
 
 # Write the deck, with sources that ramp up from 0 V
-proc bench::writeDeck {path header netlist nodes} {
+proc bench::writeDeck {path header netlist top nodes} {
     variable trimSupply
     variable trimLoad
     variable rampTime
@@ -109,6 +109,7 @@ proc bench::writeDeck {path header netlist nodes} {
         "* Trim bench of the regulator" \
         ".include \"$header\"" \
         ".include \"$netlist\"" \
+        ".include \"$top\"" \
         "" \
         "* supply and its ramp" \
         "Vlevel level 0 dc $trimSupply" \
@@ -317,8 +318,9 @@ proc bench::main {} {
     # Build the deck
     file mkdir $folder
     set deck [file join [file normalize $folder] trim.sp]
-    set nodes [connections [ports $netlist ldo]]
-    writeDeck $deck [file normalize $header] [file normalize $netlist] $nodes
+    set top [file join $::root spice ldo.spice]
+    set nodes [connections [ports $top ldo]]
+    writeDeck $deck [file normalize $header] [file normalize $netlist] $top $nodes
     set log [open [file join $folder ngspice.log] w]
     cd $folder
     start $deck

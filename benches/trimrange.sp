@@ -38,6 +38,9 @@ Cbit0 bit0 0 100p
 Bt0 t0_src 0 V = v(vin) * v(bit0)
 Rt0 t0_src trim0 1k
 
+* macro top level over its leaf cells
+.include ../spice/ldo.spice
+
 Xdut vin 0 vout vout vref ibias trim4 trim3 trim2 trim1 trim0 ldo
 
 * 1 mA load that lets go below 0.3 V

@@ -17,6 +17,7 @@ proc gatesOutput {name} {
     close $channel
     regsub {^[^\n]*\n} $bench {} bench
     regsub -all {\.include pins\.inc} $bench ".include [file join $::root benches pins.inc]" bench
+    regsub -all {\.include \.\./spice/ldo\.spice} $bench {} bench
     regsub -all {\{vdd\}} $bench 3.6 bench
 
     set deck [file join $folder gates.sp]
