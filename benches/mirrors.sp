@@ -9,7 +9,7 @@ Vin vin 0 {vdd}
 Xdut vin 0 vout vout vref ibias trim4 trim3 trim2 trim1 trim0 ldo
 * light load as a resistor, so the operating point converges, and the step as a current
 Rload vout 0 12k
-Istep vout 0 pwl(0 0 20u 0 21u 9.9m 60u 9.9m 61u 0)
+Istep vout 0 pwl(0 0 10u 0 11u 9.9m 30u 9.9m 31u 0)
 
 .save v(vin) v(vout) v(xdut.vg) v(xdut.xea.ts) v(xdut.xea.tail) v(xdut.xea.f1) v(xdut.xea.f2)
 + v(xdut.xea.d1) v(xdut.xea.l1) v(xdut.xea.l2)
@@ -24,8 +24,11 @@ shell tclsh $ROOT/benches/mirrors.tcl mirrors_listing.txt mirrors mt:xdut.vbp:vi
 source mirrors_save.cir
 
 * step the load
+* The edges come earlier than in the loadstep testbench, because the loop
+* settles within 5 us and the eight mismatch samples of each corner run this
+* deck.
 .include optran.inc
-tran 5n 100u
+tran 5n 45u
 source mirrors_sat.cir
 
 * Figure

@@ -9,7 +9,7 @@ set devices {mt mtc ms1 ms2 mc1 mc2 ml1 ml2 mlc1 mlc2}
 # Run the arithmetic on fixed nodes, TS, VG and the saturation voltage of ML2 drawn as PWL sources
 # Every saturation voltage is 0.1 V except 0.12 V on MT. Away from the dips
 # the least headroom is 380 mV on MT.
-proc mirrorsOutput {title ts vg {satMl2 "0 0.1 100u 0.1"} {skip {}} {stop 100u}} {
+proc mirrorsOutput {title ts vg {satMl2 "0 0.1 100u 0.1"} {skip {}} {stop 45u}} {
     set nodes [dict create \
         vin 3.3 xdut.xea.ts "pwl($ts)" xdut.xea.tail 2.2 \
         xdut.xea.f1 0.55 xdut.xea.f2 0.6 xdut.xea.d1 1.2 \
@@ -54,16 +54,16 @@ test mirrors-1.1 {steady nodes give 380 mV on MT} -body {
 
 # Dips under load on MT (TS high) and after release on MLC2 (VG high), each the worse in turn
 test mirrors-1.2 {-70 mV on MT before -30 mV on MLC2} -body {
-    margin [mirrorsOutput "MT the worse" "0 2.8 29u 2.8 30u 3.25 31u 2.8 100u 2.8" "0 1.4 69u 1.4 70u 2.53 71u 1.4 100u 1.4"]
+    margin [mirrorsOutput "MT the worse" "0 2.8 29u 2.8 30u 3.25 31u 2.8 100u 2.8" "0 1.4 34u 1.4 35u 2.53 36u 1.4 100u 1.4"]
 } -result {-70.000 mt}
 
 test mirrors-1.3 {-30 mV on MT before -70 mV on MLC2} -body {
-    margin [mirrorsOutput "MLC2 the worse" "0 2.8 29u 2.8 30u 3.21 31u 2.8 100u 2.8" "0 1.4 69u 1.4 70u 2.57 71u 1.4 100u 1.4"]
+    margin [mirrorsOutput "MLC2 the worse" "0 2.8 29u 2.8 30u 3.21 31u 2.8 100u 2.8" "0 1.4 34u 1.4 35u 2.57 36u 1.4 100u 1.4"]
 } -result {-70.000 mlc2}
 
 # A saturation voltage that rises for 1 us while every node stays, as on a load edge
 test mirrors-1.4 {ML2's saturation voltage rising to 0.8 V gives -100 mV on ML2} -body {
-    margin [mirrorsOutput "a rising saturation voltage" $steadyTs $steadyVg "0 0.1 60u 0.1 60.5u 0.8 61u 0.1 100u 0.1"]
+    margin [mirrorsOutput "a rising saturation voltage" $steadyTs $steadyVg "0 0.1 38u 0.1 38.5u 0.8 39u 0.1 100u 0.1"]
 } -result {-100.000 ml2}
 
 # Inputs that must give no figure
@@ -82,8 +82,8 @@ test mirrors-2.3 {no L2 node, no figure} -body {
     list [margin $output] [string match "*mirrors: no figure*" $output]
 } -result {none 1}
 
-test mirrors-2.4 {a transient that stops at 50 us gives no figure} -body {
-    set output [mirrorsOutput "a short transient" $steadyTs $steadyVg "0 0.1 100u 0.1" {} 50u]
+test mirrors-2.4 {a transient that stops at 40 us gives no figure} -body {
+    set output [mirrorsOutput "a short transient" $steadyTs $steadyVg "0 0.1 100u 0.1" {} 40u]
     list [margin $output] [string match "*mirrors: no figure*" $output]
 } -result {none 1}
 
