@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the regulator was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan at the worst corners and reported only faults they could show. A second reading of the plan and the specification added three cases (S1 to S3). The table keeps each finding with the fix taken and the test or run that covers it. Rows of signoff/ldo.toml are named by their row name.
+The plan of the regulator was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan at the worst corners and reported only faults they could show. A second reading of the plan and the specification added three cases (S1 to S3). The first circuit and the plan for the drawn core were then reviewed the same way (C1 to C4, D1 to D5). The table keeps each finding with the fix taken and the test or run that covers it. Rows of signoff/ldo.toml are named by their row name.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ The plan of the regulator was reviewed before design work by reviewers who had n
    * - R8
      - DRC and LVS of the drawn core are never judged by a configuration of kind models.
      - required check missing
-     - Each drawn cell gets a configuration of kind analog. The core is not drawn yet, so this waits for the layout.
-     - listed in signoff/pending
+     - Each drawn cell gets a configuration of kind analog (signoff/ldo_ea.toml, signoff/ldo_bias.toml) with the three corners, DRC, LVS and one row on the block. Their testbenches list both drawn cells and load the amplifier with the pass device and output capacitor as kit devices, so every cell of the row is drawn.
+     - rows ea_dc_gain and bias_headroom, the drc and lvs checks, and the planted layout fault pair_well_to_vin
    * - R9
      - Double injection at FB would need a probe inside the macro.
      - testbench cannot measure
@@ -77,3 +77,43 @@ The plan of the regulator was reviewed before design work by reviewers who had n
      - wrong code with open pins
      - The input stage has no keeper. MN_A pulls down against a small mirror of the rail reference, so nothing holds a released pin.
      - rows open_trim_pins and released_trim_pins (trimpins testbench)
+   * - C2
+     - The undershoot was 148.3 mV at ss and 125 C, and 148.9 mV with 30 pF of host capacitance, before any layout capacitance.
+     - binding row at risk once drawn
+     - The load mirror was shortened to 150/1.5 um, which halves the gate capacitance on d1, and the undershoot fell to 140.5 mV and 140.8 mV on the schematic. Attempts and runs are in runs/undershoot.md.
+     - rows undershoot and undershoot_host, with ldo_ea and ldo_bias extracted
+   * - C3
+     - The mirrors testbench read saturation voltages by device name, which extraction renames.
+     - testbench cannot measure
+     - benches/mirrors.tcl finds each mirror device in ngspice's expanded listing by its gate net and the two nets of its channel, in either order, and saves the saturation voltage of every instance it finds. A device that is not found stops the testbench with no figure. Tests in tests/mirrors.test.
+     - row mirror_margin with the core extracted, and the bias_headroom row of signoff/ldo_bias.toml, which uses the same finder
+   * - C4
+     - Cc was one cap_cmim of 77.4 um square, above the largest MIM of the PDK.
+     - cannot be drawn
+     - Cc is two cap_cmim units of 54.7 um square in parallel, as repeated instances.
+     - spice/ldo.spice
+   * - D1
+     - Mirror headroom was judged against the saturation voltages of the light-load operating point, while the falling edge raises the load current and its saturation voltage.
+     - the distinguishing technique unchecked during the step
+     - The margin is now taken point by point through the transient from the saturation voltage saved with each node. This showed -4.4 mV on ML2 at the fast corner, which was mended by widening the load cascodes and shortening the load mirror (doc/failures/mirror-headroom-through-the-step.md).
+     - row mirror_margin
+   * - D2
+     - The vcn and vcp diodes MB4 and MB6 were far below Pelgrom size.
+     - the technique fails under mismatch
+     - MB4 is 2.5/20 um (50 um²) and MB6 9.1/5.7 um (52 um²), at W/L values that keep the sinks and the load stack centred.
+     - row mirror_margin with 8 fixed-seed samples at each corner, and 30 samples at the slow corner in runs/mismatch.md
+   * - D3
+     - A passive crossing cannot be set with ``at``.
+     - the planned remedy cannot run
+     - The crossings ran from runs/crossings.toml, which holds the crossings as corners and which no CI step reads. A passive crossing that missed a row would get a small configuration of its own in signoff/.
+     - runs/crossings.md
+   * - D4
+     - CI time grows past its aim with the drawn core, the analog configurations and the faults.
+     - cost
+     - The mirrors testbench runs 45 us instead of 100 us, and the faults aim at short testbenches (the dropout operating point and the layout's LVS). The time of the CI run is given in the README.
+     - the CI run that the README's results table names
+   * - D5
+     - A block's analog configuration cannot judge it alone when its testbench needs other blocks.
+     - row cannot run as planned
+     - Each analog configuration lists both drawn cells. The pass device, the Miller network and the output capacitor are kit devices in benches/passload.inc at the sizes of ldo_pass, spice/ldo.spice and ldo_cout, so no ideal source stands between blocks and every cell of the row is drawn.
+     - signoff/ldo_ea.toml and signoff/ldo_bias.toml
