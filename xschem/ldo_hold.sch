@@ -57,12 +57,18 @@ C {lab_pin.sym} 1280 -20 0 0 {name=l70 lab=h}
 C {lab_pin.sym} 1320 10 0 1 {name=l71 lab=VG}
 C {lab_pin.sym} 1320 -20 0 1 {name=l72 lab=VIN}
 T {20x the hold current pulls the pass gate to VIN} 1360 -30 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 100 0 0 {name=MH4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 100 0 0 {name=MH4 l=1u w=160u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 70 0 1 {name=l73 lab=vcn}
-C {lab_pin.sym} 1280 100 0 0 {name=l74 lab=hold}
+C {lab_pin.sym} 1280 100 0 0 {name=l74 lab=hn}
 C {lab_pin.sym} 1320 130 0 1 {name=l75 lab=GND}
 C {lab_pin.sym} 1320 100 0 1 {name=l76 lab=GND}
-T {gate on hold, not on hn, so the NMOS cascodes are off from one threshold of VIN, before the trim switches close and long before the hold branch carries current; 2/2 sinks the 1.25 uA vcn branch there and leaks nothing once hold is low} 1360 90 0 0 0.25 0.25 {}
+T {8x the hold current sinks the vcn branch, so the amplifier cannot pull the gate down while held} 1360 90 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 220 0 0 {name=MH7 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 190 0 1 {name=l139 lab=vcn}
+C {lab_pin.sym} 1280 220 0 0 {name=l140 lab=hold}
+C {lab_pin.sym} 1320 250 0 1 {name=l141 lab=GND}
+C {lab_pin.sym} 1320 220 0 1 {name=l142 lab=GND}
+T {gate on hold itself, so the NMOS cascodes are off from one threshold of VIN, before the trim switches close; MH4 waits for the hold branch, which needs two. 2/2 sinks the 1.25 uA vcn branch from 0.6 V of VIN and leaks nothing once hold is low} 1360 210 0 0 0.25 0.25 {}
 T {Supply-derived reference, no bias needed} 0 420 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MA1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l79 lab=VIN}
