@@ -2,7 +2,7 @@
 
 LieTrimLdo is a linear regulator hard macro for IHP SG13G2. It holds a 1.2 V core rail at 0.1 to 10 mA from a 2.7 to 3.6 V input, from -40 to 125 C, with 100 pF of on-chip cap_cmim as its only output capacitor. A 5-bit code on pins selects a tap of the feedback divider, so a tester can trim the output to 1.2 V, and the trim procedure that the tester runs ships with the macro as a Tcl package.
 
-Every block is designed at transistor level on the PDK's sg13_hv devices. Nothing is drawn yet, so every figure below comes from the schematic.
+Every block is designed at transistor level on the PDK's sg13_hv devices. The error amplifier and its bias network are drawn in Magic and simulated extracted in every row. The other blocks stay schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -21,12 +21,23 @@ Every block is designed at transistor level on the PDK's sg13_hv devices. Nothin
 | Block | Kind | Contents |
 |---|---|---|
 | ldo_pass | xschem | sg13_hv_pmos, 1200 um by 0.5 um in 120 fingers |
-| ldo_ea | xschem | folded cascode with a PMOS input pair, 40 uA tail, wide-swing cascode load, clamp capacitors on the cascode sources |
-| ldo_bias | xschem | IBIAS diode, wide-swing cascode bias generators for vcn and vcp, start-up hold with an undervoltage stack |
+| ldo_ea | xschem, drawn | folded cascode with a PMOS input pair, 40 uA tail, wide-swing cascode load, clamp capacitors on the cascode sources. Drawn by layout/ldo_ea.tcl |
+| ldo_bias | xschem, drawn | IBIAS diode, PMOS reference, wide-swing cascode bias generators for vcn and vcp. Drawn by layout/ldo_bias.tcl |
+| ldo_hold | xschem | start-up hold with an undervoltage stack, which keeps VG at VIN and the amplifier's NMOS cascodes off until IBIAS flows and the trim switches can pass FB |
 | ldo_divider | xschem, generated | rppd string of 30 kOhm (40 uA at 1.2 V) with 32 taps, typed out by xschem/ldo_divider.tcl |
 | ldo_trim_mux | xschem, generated | 5-level NMOS switch tree, input stages and inverters on an internal rail, pin pulls, typed out by xschem/ldo_trim_mux.tcl |
 | ldo_cout | xschem, generated | 16 cap_cmim units of 6.25 pF, typed out by xschem/ldo_cout.tcl |
-| ldo | SPICE | spice/ldo.spice: the leaves, Cc of 9 pF and Rz of 8 kOhm from VG to VOUT |
+| ldo | SPICE | spice/ldo.spice: the leaves, Cc of 9 pF (two cap_cmim units) and Rz of 8 kOhm from VG to VOUT |
+
+## Layout
+
+The drawn core is the error amplifier and its bias mirrors. Each Magic script places the PDK's devices from Magic's own device generators and wires them by hand-written coordinates. The input pair is common centroid in two rows (ABBA over BAAB) in one well at the tail, the sinks, the load and their cascodes are interdigitated ABBA rows, and every row has dummies at its ends and a guard ring. The bias mirrors sit in one row for each polarity with the reference in the centre. Every port and every cascode source and mirror drain (ts, tail, f1, f2, d1, l1, l2) carries a label in the top cell, so testbenches probe the same nets on the schematic and on the extracted netlist.
+
+| ldo_ea, 31,883 um² | ldo_bias, 3,174 um² |
+|---|---|
+| ![ldo_ea](doc/layout/ldo_ea.png) | ![ldo_bias](doc/layout/ldo_bias.png) |
+
+The pictures are drawn by `make layout-png` (layout/png.py) from the GDS that `make layout` writes into build/gds. Magic writes rppd without its EXTBlock layer, so layout/extblock.py adds it over every resistor body after Magic has written the GDS.
 
 ## Pins
 
@@ -40,7 +51,11 @@ Every block is designed at transistor level on the PDK's sg13_hv devices. Nothin
 | IBIAS | about 0.8 V | sinks the 5 uA bias current |
 | TRIM4 to TRIM0 | 0 or VIN | trim code, static. Open pins read 16, the untrimmed code. A higher code gives a higher output |
 
-The kit states no gate rating above 3.3 V. At 3.6 V input and settled at 1 mA, no gate-source or gate-drain voltage in the macro exceeds 3.14 V (row gate_stress).
+The kit states no gate rating above 3.3 V. At 3.6 V input and settled at 1 mA, no gate-source or gate-drain voltage in the macro exceeds GATESTRESS V (row gate_stress).
+
+## Power-up and power-down
+
+While VIN is below about 0.6 V no device can act, and VOUT follows VIN through the pass device's channel and junctions. From there the hold holds VG at VIN and keeps the amplifier's NMOS cascodes off, so VOUT stays near 0 V until IBIAS flows and the undervoltage stack conducts, which is when the trim switches can pass FB (2.35 V of VIN at the slow corner on a 1 ms ramp). VOUT then rises under the loop, following VREF. On the way down the loop holds VOUT until the pass device runs out of headroom, after which VOUT follows VIN down. The powercycle testbench ramps the supply up and down in 100 us and in 1 ms with VREF and IBIAS present, and row powercycle_peak holds the peak of VOUT to 1.32 V.
 
 ## Results
 
