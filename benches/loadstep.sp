@@ -9,14 +9,14 @@ Vin vin 0 {vdd}
 Xdut vin 0 vout vout vref ibias trim4 trim3 trim2 trim1 trim0 ldo
 * light load as a resistor, so the operating point converges, and the step as a current
 Rload vout 0 12k
-Istep vout 0 pwl(0 0 20u 0 21u 9.9m 60u 9.9m 61u 0)
+Istep vout 0 pwl(0 0 10u 0 11u 9.9m 40u 9.9m 41u 0)
 
 * host rail capacitance beside the macro's own 100 pF
 Chost vout 0 {chost+1e-18}
 
 .control
 .include optran.inc
-tran 5n 100u
+tran 5n 60u
 
 * Figures
 .include loadstep.meas
