@@ -77,6 +77,11 @@ The plan of the regulator was reviewed before design work by reviewers who had n
      - wrong code with open pins
      - The input stage has no keeper. MN_A pulls down against a small mirror of the rail reference, so nothing holds a released pin.
      - rows open_trim_pins and released_trim_pins (trimpins testbench)
+   * - C1
+     - At ss, -40 C and wcs passives, with VIN ramped to 2.7 V in 1 ms and VREF and IBIAS present, VOUT peaked at 1.47 V near VIN = 1.48 V.
+     - overstress of the 1.2 V rail at power-up
+     - MH4, which holds vcn low while the hold is asserted, took its gate from a branch that needs two thresholds of VIN, so below 1.5 V the amplifier could pull VG down once the trim switches began to conduct. MH7, a 2/2 um NMOS with its gate on the hold node, now holds vcn from one threshold of VIN (doc/failures/peak-on-slow-supply-ramp.md). Note that while the hold is asserted at 3.6 V with IBIAS absent, MH7 sees 3.6 V from gate to source, and MC1 and MC2 already saw 3.6 V from gate to drain. This stands in signoff/pending.
+     - powercycle testbench with a 1 ms cycle at every corner (rows powercycle_peak and powercycle_output), the crossings in runs/crossings.md and 30 samples of benches/release.sp in runs/mismatch.md
    * - C2
      - The undershoot was 148.3 mV at ss and 125 C, and 148.9 mV with 30 pF of host capacitance, before any layout capacitance.
      - binding row at risk once drawn
