@@ -80,7 +80,7 @@ The plan of the regulator was reviewed before design work by reviewers who had n
    * - C1
      - At ss, -40 C and wcs passives, with VIN ramped to 2.7 V in 1 ms and VREF and IBIAS present, VOUT peaked at 1.47 V near VIN = 1.48 V.
      - overstress of the 1.2 V rail at power-up
-     - MH4, which holds vcn low while the hold is asserted, took its gate from a branch that needs two thresholds of VIN, so below 1.5 V the amplifier could pull VG down once the trim switches began to conduct. MH7, a 2/2 um NMOS with its gate on the hold node, now holds vcn from one threshold of VIN (doc/failures/peak-on-slow-supply-ramp.md). Note that while the hold is asserted at 3.6 V with IBIAS absent, MH7 sees 3.6 V from gate to source, and MC1 and MC2 already saw 3.6 V from gate to drain. This stands in signoff/pending.
+     - MH4, which holds vcn low while the hold is asserted, took its gate from a branch that needs two thresholds of VIN, so below 1.5 V the amplifier could pull VG down once the trim switches began to conduct. MH7, a 2/2 um NMOS with its gate on the hold node, now holds vcn from one threshold of VIN (doc/failures/peak-on-slow-supply-ramp.md). Note that while the hold is asserted at 3.6 V with IBIAS absent, the pass device is off with its drain at 0 V and its gate at VIN, and 14 devices see more than 3.3 V across a gate, MH7 among them. This stands in signoff/pending as hold-gate-stress.
      - powercycle testbench with a 1 ms cycle at every corner (rows powercycle_peak and powercycle_output), the crossings in runs/crossings.md and 30 samples of benches/release.sp in runs/mismatch.md
    * - C2
      - The undershoot was 148.3 mV at ss and 125 C, and 148.9 mV with 30 pF of host capacitance, before any layout capacitance.
