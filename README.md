@@ -55,7 +55,7 @@ The kit states no gate rating above 3.3 V. At 3.6 V input and settled at 1 mA, n
 
 ## Power-up and power-down
 
-While VIN is below about 0.6 V no device can act, and VOUT follows VIN through the pass device's channel and junctions. From there the hold holds VG at VIN and keeps the amplifier's NMOS cascodes off, so VOUT stays near 0 V until IBIAS flows and the undervoltage stack conducts, which is when the trim switches can pass FB (2.35 V of VIN at the slow corner on a 1 ms ramp). VOUT then rises under the loop, following VREF. On the way down the loop holds VOUT until the pass device runs out of headroom, after which VOUT follows VIN down. The powercycle testbench ramps the supply up and down in 100 us and in 1 ms with VREF and IBIAS present, and row powercycle_peak holds the peak of VOUT to 1.32 V.
+Below the supply at which the hold takes the gate (about 1.09 V at tt, 1.39 V at slow and 0.53 V at fast on a 1 ms ramp), nothing drives VG, but the amplifier's cascodes are already held off, so VOUT rises only to 0.16 V at tt, 0.33 V at slow and 0.01 V at fast. VOUT returns to 0 V when the hold takes the gate, and stays there until the hold lets go at 2.13 V of VIN at tt, 2.34 V at slow and 1.90 V at fast, once IBIAS flows and the trim switches can pass FB. VOUT then rises under the loop, following VREF. These figures come from scratch runs of the 1 ms cycle on the schematic. The powercycle testbench ramps the supply up and down in 100 us and in 1 ms with VREF and IBIAS present, and row powercycle_peak holds the peak of VOUT over both cycles, falls included, to 1.32 V.
 
 ## Results
 
