@@ -1,14 +1,15 @@
 # ldo_bias layout
 
-# Device sizes in um, as in the schematic
-# Matched mirror devices are drawn as equal parallel units of width W/units.
+# Device sizes in um, as in the schematic: type, w, l and units
+# Keep every device one finger (units 1). Narrower units need more gate
+# voltage than the amplifier's wide mirror fingers, which raises its currents.
 set devices {
-    MB0 sg13_hv_nmos 10    5   4
-    MB1 sg13_hv_nmos 5     5   2
+    MB0 sg13_hv_nmos 10    5   1
+    MB1 sg13_hv_nmos 5     5   1
     MB5 sg13_hv_nmos 2.5   5   1
     MB4 sg13_hv_nmos 2.5   20  1
-    MB2 sg13_hv_pmos 37.5  3   6
-    MB3 sg13_hv_pmos 18.75 3   3
+    MB2 sg13_hv_pmos 37.5  3   1
+    MB3 sg13_hv_pmos 18.75 3   1
     MB6 sg13_hv_pmos 9.1   5.7 1
     DN  sg13_hv_nmos 2.5   5   1
     DP  sg13_hv_pmos 6.25  3   1
@@ -23,16 +24,17 @@ set nets {
 }
 
 # Rows, reference in the centre and dummies at the ends
-# MB0, MB1 and MB5 share one centroid, as do MB2 and MB3.
-set nmos_row {DN MB4 MB1 MB0 MB0 MB5 MB0 MB0 MB1 DN}
-set pmos_row {DP MB3 MB2 MB2 MB2 MB3 MB2 MB2 MB2 MB3 MB6 DP}
+set nmos_row {DN MB4 MB1 MB0 MB5 DN}
+set pmos_row {DP MB3 MB2 MB6 DP}
 
 # Placement in um
+# Each row is aligned on its diffusion edge facing the buses, so the gate pads
+# of a row line up and the buses stay clear of the tall devices.
 set gap 1.18
-set nmos_y 0
-set pmos_y 22.0
-set rf_y -4.0
+set nmos_edge 1.13
+set pmos_edge 18.27
 set ring_width 0.5
+set ring_clearance {1.5 1.87}   ;# x and y, diffusion to the ring outside
 set nmos_bus {GND 4.0 IBIAS 5.2 vbn 6.4 vcn 7.6 vbp 8.8 vcp 10.0}
 set pmos_bus {vcp 11.8 vcn 13.0 vbp 14.2 VIN 15.4}
 set bus_width 0.6
@@ -93,23 +95,28 @@ foreach {name type w l units} $devices {
 
 # Place a row of units and wire each terminal to its bus
 # The kit's generator puts the drain and source strips 0.19 um outside the
-# channel and the gate pads 0.22 um beyond it. Drain and source are taken up
-# at the device centre, the gate at its pad on the side facing the buses.
-proc place_row {row y direction buses} {
-    global size nets gap
+# channel and a gate pad 0.22 um beyond each end. Drain and source are taken
+# up at the device centre, the gate at its pad on the side facing the buses.
+# Returns the row's diffusion box.
+proc place_row {row edge direction buses} {
+    global size nets gap centre
     set width 0
+    set depth 0
     foreach name $row {
         set width [expr {$width + [unit_length $name] + $gap}]
+        set depth [expr {max($depth, [lindex $size($name) 1])}]
     }
     set x [expr {-($width - $gap) / 2.0}]
     foreach name $row {
         lassign $size($name) type w l
         set length [unit_length $name]
         set xc [expr {$x + $length / 2.0}]
+        set y [expr {$edge - $direction * $w / 2.0}]
+        set centre($name) $xc
         set cell [cell_of $type [list w $w l $l nf 1 guard 0]]
         getcell $cell child 0 0 parent ${xc}um ${y}um
         lassign [dict get $nets $name] drain gate source
-        set pad [expr {$y + $direction * ($w / 2.0 + 0.22)}]
+        set pad [expr {$edge + $direction * 0.22}]
         foreach net [list $drain $gate $source] \
                 xt [list [expr {$xc - $l / 2.0 - 0.19}] $xc [expr {$xc + $l / 2.0 + 0.19}]] \
                 yt [list $y $pad $y] {
@@ -120,7 +127,17 @@ proc place_row {row y direction buses} {
         }
         set x [expr {$x + $length + $gap}]
     }
-    return [list [expr {-($width - $gap) / 2.0}] [expr {($width - $gap) / 2.0}]]
+    set far [expr {$edge - $direction * $depth}]
+    set half [expr {($width - $gap) / 2.0}]
+    return [list [expr {-$half}] [expr {min($edge, $far)}] $half [expr {max($edge, $far)}]]
+}
+
+# Grow a box by the ring clearance
+proc around {box} {
+    global ring_clearance
+    lassign $box x1 y1 x2 y2
+    lassign $ring_clearance dx dy
+    return [list [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
 # Draw a tie ring of diffusion with a contact strip and metal1 over it
@@ -142,16 +159,18 @@ proc ring {diff contact x1 y1 x2 y2} {
 }
 
 # Place the NMOS row and the PMOS row
-lassign [place_row $nmos_row $nmos_y 1 $nmos_bus] nmos_left nmos_right
-lassign [place_row $pmos_row $pmos_y -1 $pmos_bus] pmos_left pmos_right
+set nmos_box [place_row $nmos_row $nmos_edge 1 $nmos_bus]
+set pmos_box [place_row $pmos_row $pmos_edge -1 $pmos_bus]
 
-# Place RF under the centre of the NMOS row
+# Place RF below MB1 and MB4, its vbn end 2 um from MB0
 # Its contact heads lie 0.24 um beyond the body, and are taken up to metal5,
-# which crosses the buses of the other nets.
-set rf_cell [cell_of rppd [dict merge $rf_size {bar 0 guard 0 nx 1}]]
-getcell $rf_cell 90 child 0 0 parent 0um ${rf_y}um
+# which crosses the devices and the buses of the other nets.
 set rf_end [expr {[dict get $rf_size l] / 2.0 + 0.24}]
-foreach net {IBIAS vbn} x [list [expr {-$rf_end}] $rf_end] {
+set rf_x [expr {$centre(MB0) - [unit_length MB0] / 2.0 - 2.0 - $rf_end}]
+set rf_y [expr {$nmos_edge - [lindex $size(MB1) 1] - 2.5}]
+set rf_cell [cell_of rppd [dict merge $rf_size {bar 0 guard 0 nx 1}]]
+getcell $rf_cell 90 child 0 0 parent ${rf_x}um ${rf_y}um
+foreach net {IBIAS vbn} x [list [expr {$rf_x - $rf_end}] [expr {$rf_x + $rf_end}]] {
     via via2 $x $rf_y
     via via3 $x $rf_y
     via via4 $x $rf_y
@@ -160,11 +179,11 @@ foreach net {IBIAS vbn} x [list [expr {-$rf_end}] $rf_end] {
 }
 
 # Draw the substrate ring round the NMOS row and RF
-set nmos_ring [list [expr {$nmos_left - 1.5}] -6.7 [expr {$nmos_right + 1.5}] 3.0]
+set nmos_ring [around $nmos_box]
 ring hvpsubdiff hvpsubdiffcont {*}$nmos_ring
 
 # Draw the well and its tie ring round the PMOS row
-set pmos_ring [list [expr {$pmos_left - 1.5}] [expr {$pmos_y - 5.6}] [expr {$pmos_right + 1.5}] [expr {$pmos_y + 5.6}]]
+set pmos_ring [around $pmos_box]
 ring hvnsubdiff hvnsubdiffcont {*}$pmos_ring
 lassign $pmos_ring x1 y1 x2 y2
 rect nwell [expr {$x1 - 0.62}] [expr {$y1 - 0.62}] [expr {$x2 + 0.62}] [expr {$y2 + 0.62}]

@@ -33,7 +33,7 @@ Every block is designed at transistor level on the PDK's sg13_hv devices. The er
 
 The drawn core is the error amplifier and its bias mirrors. Each Magic script places the PDK's devices from Magic's own device generators and wires them by hand-written coordinates. The input pair is common centroid in two rows (ABBA over BAAB) in one well at the tail, the sinks, the load and their cascodes are interdigitated ABBA rows, and every row has dummies at its ends and a guard ring. The bias mirrors sit in one row for each polarity with the reference in the centre. Every port and every cascode source and mirror drain (ts, tail, f1, f2, d1, l1, l2) carries a label in the top cell, so testbenches probe the same nets on the schematic and on the extracted netlist.
 
-| ldo_ea, 31,883 um² | ldo_bias, 3,174 um² |
+| ldo_ea, 31,883 um² | ldo_bias, 4,347 um² |
 |---|---|
 | ![ldo_ea](doc/layout/ldo_ea.png) | ![ldo_bias](doc/layout/ldo_bias.png) |
 
