@@ -30,3 +30,16 @@ Command: `signoff sim runs/crossings.toml dropout loop psrr loadstep mirrors tri
 | largest trim step, % | at most 0.5 | 0.464 | 0.464 | 0.458 | 0.461 |
 
 Every block works at every crossing. The only row missed is the peak after the falling load edge, which misses at the locked corners too and stands in signoff/pending as loadstep_peak (runs/loadstep_peak.md). Its worst figure here, 1.344 V at ss, 3.6 V and 125 C, lies below the 1.350 V that the slow corner reaches at 125 C. The mirror margin is lowest at the two hot crossings with wcs capacitors and at 3.6 V (5.8 and 6.4 mV), against 13.2 mV at the fast corner with the core extracted, so no crossing row was added for it.
+
+## Start-up and power cycles
+
+Command: `signoff sim runs/crossings.toml startup powercycle -j 2 --out build/crossings2`, on commit e5c58e8 with ldo_ea and the first layout of ldo_bias extracted and the start-up hold as a schematic with MH7. It took 3.8 minutes wall and 7.5 CPU minutes.
+
+| Row | Limit | ff_2v7_hot | ss_3v6_hot | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| output after power-up, V (three cases) | 1.14 to 1.26 | 1.1993 to 1.1994 | 1.1992 to 1.1993 | 1.1993 | 1.1992 to 1.1993 |
+| peak during power-up, V | at most 1.32 | 1.210 | 1.218 | 1.246 | 1.217 |
+| peak over the 100 us and 1 ms power cycles, V | at most 1.32 | 1.217 | 1.208 | 1.243 | 1.203 |
+| output after each power cycle, V | 1.14 to 1.26 | 1.1994 | 1.1993 to 1.1994 | 1.1993 to 1.1994 | 1.1993 |
+
+The hold lets go and the macro powers up at every crossing, with the reference and the bias late as well as together.
