@@ -98,14 +98,31 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), xschem, ngspic
 | Command | What it does |
 |---|---|
 | `make netlists` | builds the leaf netlists in build/netlist from the xschem schematics |
+| `make layout` | draws ldo_ea and ldo_bias with Magic into build/gds |
+| `make layout-png` | redraws the layout pictures in doc/layout from build/gds |
 | `make sim` | powers the macro up at the typical corner and prints the start-up figures |
-| `make test-trim` | runs the tcltest suite of the trim procedure and of the trim range arithmetic |
-| `make test` | the test command: netlists, trim tests and `signoff run` on every configuration in signoff/ |
+| `make test-trim` | runs the tcltest suite of the trim procedure and of the testbench arithmetic |
+| `make test` | the test command: netlists, layouts, tcltest suite and `signoff run` on every configuration in signoff/ |
 | `bash .ci/run` | installs what is missing, runs `make test`, prints signoff/pending and the count of passed and failed steps |
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/ldo.toml | models | every row of the specification and the project's own rows on the whole macro, with ldo_ea and ldo_bias extracted, and the planted circuit fault |
+| signoff/ldo_ea.toml | analog | DRC, LVS and extraction of ldo_ea and ldo_bias, the amplifier's DC gain (at least 60 dB) loaded by the pass device and the Miller network, and the planted layout fault |
+| signoff/ldo_bias.toml | analog | DRC, LVS and extraction of ldo_bias and ldo_ea, and the least headroom of the sinks and loads that vcn and vcp bias through a step of the amplifier's branch currents |
+
+The testbenches of the two analog configurations take the pass device, the Miller network and the output capacitor from benches/passload.inc, which holds the PDK's devices at the sizes of ldo_pass, spice/ldo.spice and ldo_cout. Every cell of those testbenches is then drawn, and no ideal source stands between blocks.
 
 While you work on a block, run one testbench at one corner, for example `signoff sim signoff/ldo.toml loadstep --corner tt -j 2`.
 
-One deck is not part of the sign-off and is run by hand: benches/muxfloor.sp sweeps VIN on the divider and trim multiplexer alone and prints the lowest supply down to which the selected path stays below 3 kOhm and passes FB within 1 mV (the floor that the start-up hold's undervoltage stack is set against). Its arithmetic is in benches/muxfloor.meas, tested by tests/muxfloor.test.
+Some decks and configurations are not part of the sign-off and are run by hand, and their results are kept under runs/:
+
+| File | What it does |
+|---|---|
+| benches/muxfloor.sp | sweeps VIN on the divider and trim multiplexer alone and prints the lowest supply down to which the selected path stays below 3 kOhm and passes FB within 1 mV (the floor that the start-up hold's undervoltage stack is set against). Arithmetic in benches/muxfloor.meas, tested by tests/muxfloor.test |
+| benches/release.sp | ramps VIN in 1 ms and prints the supply at which the hold lets go, the peak of VOUT and the settled output. Arithmetic in benches/release.meas, tested by tests/release.test |
+| runs/crossings.toml | the crossings of the corners, recorded in runs/crossings.md |
+| runs/mismatch.toml | start-up with 30 mismatch samples at the slow corner, recorded with the mirror and loop samples in runs/mismatch.md |
 
 ## Trim procedure
 
@@ -132,9 +149,9 @@ ldotrim::verify $code                     ;# reads the code again against 1.2 V 
 
 Everything not met or not built yet is listed in signoff/pending, which CI prints. In short:
 
-- The peak of VOUT after the falling load edge is 1.331 V at the fast corner, above the 1.32 V kept for the 1.2 V devices on the rail. Seven attempts, each with its run, are in runs/loadstep_peak.md, and the analysis in doc/failures/overshoot-peak-fast.md.
-- The Verilog-A model of the loop, its testbench and its row model_psrr are not built yet.
-- ldo_ea and ldo_bias are not drawn yet: their Magic layouts, their configurations of kind analog (DRC, LVS, extraction and one row on each block), and the project's own scripts for the substrate-tie distance (LU.b) and the wide-metal spacing rules.
-- The three planted faults (two in circuits, one in the layout) come with the model and the layout.
+- The peak of VOUT after the falling load edge is LOADPEAK V at the fast corner, above the 1.32 V kept for the 1.2 V devices on the rail. The attempts, each with its run, are in runs/loadstep_peak.md, and the analysis in doc/failures/overshoot-peak-fast.md.
+- The Verilog-A model of the loop, its testbench, its row model_psrr and the planted circuit fault that moves a figure of the model are not built yet.
+- The project's own scripts for the substrate-tie distance (LU.b) and the wide-metal spacing rules on the drawn core are not built yet.
+- While the hold is asserted with IBIAS absent and VIN at 3.6 V, the pass device is off with its gate at VIN and its drain at 0 V, and 14 devices see more than 3.3 V across a gate. The gates testbench judges only the released state.
 
-The design review of the plan, with the test or run that covers each finding, is in doc/design_review.rst. Each design failure met so far has a short note in doc/failures/.
+The design review, with the test or run that covers each finding, is in doc/design_review.rst. Each design failure met so far has a short note in doc/failures/.
