@@ -326,7 +326,7 @@ rect metal1 [lindex $stripes(VIN) 0] [expr {$yfb - 0.15}] $tx2 [expr {$yfb + 0.1
 tie $xrows [expr {$yt - 6.0}]
 set groupright [expr {max($groupright, $tx2)}]
 
-# Load: ML row (ABBA of 3 fingers) over MLC row (ABBA of 1), in a well at VIN
+# Load: ML row (ABBA of 3 fingers) over MLC row (ABBA of 2), in a well at VIN
 set wl [fw ML1]
 set wlc [fw MLC1]
 set ylc [expr {$ty2 + 1.0 + 4.0 + 1.0 + $clear + 1.3 + $wlc/2.0}]
