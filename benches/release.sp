@@ -10,7 +10,9 @@ Xdut vin 0 vout vout vref ibias trim4 trim3 trim2 trim1 trim0 ldo
 Rload vout 0 1.2k
 
 .control
-tran 20n 1.1m 0 1u uic
+* Steps are limited to 0.2 us, because at 1 us half of the mismatch samples
+* at the slow corner stopped on a step too small as the hold let go.
+tran 20n 1.1m 0 0.2u uic
 
 * Figures
 .include release.meas
