@@ -10,7 +10,7 @@ Every block is designed at transistor level on the PDK's sg13_hv devices. The er
                  VIN (2.7 to 3.6 V)
                   |
   IBIAS (5 uA) -> ldo_bias --vbn vcn vbp vcp--> ldo_ea --VG--> ldo_pass --+-----------+-- VOUT
-                  |  hold: VG at VIN until            ^   ^      |          |           |
+                  |  ldo_hold: VG at VIN until        ^   ^      |          |           |
                   |  IBIAS and VIN are up             |   |      +- Cc, Rz -+      ldo_cout
                   +-----------------------------------|---|------+                (100 pF)
                                       VREF (0.6 V) ---+   | FB                      :
@@ -51,7 +51,7 @@ The pictures are drawn by `make layout-png` (layout/png.py) from the GDS that `m
 | IBIAS | about 0.8 V | sinks the 5 uA bias current |
 | TRIM4 to TRIM0 | 0 or VIN | trim code, static. Open pins read 16, the untrimmed code. A higher code gives a higher output |
 
-The kit states no gate rating above 3.3 V. At 3.6 V input and settled at 1 mA, no gate-source or gate-drain voltage in the macro exceeds GATESTRESS V (row gate_stress).
+The kit states no gate rating above 3.3 V. At 3.6 V input and settled at 1 mA, no gate-source or gate-drain voltage in the macro exceeds 3.14 V (row gate_stress). While the hold is asserted with IBIAS absent, the pass device is off with VIN across its gate and drain, and other devices see more than 3.3 V too (see the open items).
 
 ## Power-up and power-down
 
@@ -59,37 +59,53 @@ Below the supply at which the hold takes the gate (about 1.09 V at tt, 1.39 V at
 
 ## Results
 
-The table below is build/signoff/ldo/spec/table.md as `signoff run signoff/ldo.toml` wrote it in `bash .ci/run` on a clean clone of commit b5b2cb6 (2026-12-25), which ended SIGNOFF OPEN: every row is met except the two listed in signoff/pending. Every figure comes from the schematic netlists with estimated wire loads; nothing is drawn or extracted yet, and the Verilog-A model is not built. "Where" names the corner (tt: 3.3 V, 25 C; slow: ss, 2.7 V, -40 C, wcs resistors and capacitors; fast: ff, 3.6 V, 125 C, bcs) and the settings that gave the worst figure; "sample" marks a mismatch sample.
+The table below is build/signoff/ldo/spec/table.md as `signoff run signoff/ldo.toml` wrote it in `bash .ci/run` on a clean clone of commit 26e5752 (2026-12-25), which ended SIGNOFF OPEN: every row is met except the two listed in signoff/pending. In every row ldo_ea and ldo_bias are their extracted layouts (capacitance only), and the other blocks are schematics with estimated wire loads. Because some cells are schematics, signoff words each status as "on the schematic". The Verilog-A model is not built yet. "Where" names the corner (tt: 3.3 V, 25 C; slow: ss, 2.7 V, -40 C, wcs resistors and capacitors; fast: ff, 3.6 V, 125 C, bcs) and the settings that gave the worst figure; "sample" marks a mismatch sample.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output after trim at 0.1 and 10 mA over the input and temperature ranges | at least 1.182, at most 1.218 | 1.199 | V | slow temp=125 vdd=3.6 | 1.199 | 1.1995 | met on the schematic |
-| Output after trim with mismatch at 0.1 and 10 mA over the input and temperature ranges | at least 1.182, at most 1.218 | 1.2023 | V | fast temp=125 vdd=3.6 sample 3 | 1.1982 | 1.2023 | met on the schematic |
-| Untrimmed output error at 25 C, 3.3 V and 1 mA, with mismatch | at most 3 | 0.3554 | % | slow temp=-40 vdd=2.7 sample 7 | 0.0348 | 0.3554 | met on the schematic (stretch) |
-| Trim range below the untrimmed output | at least 5 | 6.0542 | % | slow | 6.0542 | 6.0582 | met on the schematic |
+| Output after trim at 0.1 and 10 mA over the input and temperature ranges | at least 1.182, at most 1.218 | 1.199 | V | slow temp=125 vdd=3.6 | 1.199 | 1.1994 | met on the schematic |
+| Output after trim with mismatch at 0.1 and 10 mA over the input and temperature ranges | at least 1.182, at most 1.218 | 1.1974 | V | fast temp=125 vdd=3.6 sample 4 | 1.1974 | 1.2016 | met on the schematic |
+| Untrimmed output error at 25 C, 3.3 V and 1 mA, with mismatch | at most 3 | 0.2826 | % | slow temp=-40 vdd=2.7 sample 5 | 0.0704 | 0.2826 | met on the schematic (stretch) |
+| Trim range below the untrimmed output | at least 5 | 6.0545 | % | slow | 6.0545 | 6.0583 | met on the schematic |
 | Trim range above the untrimmed output | at least 5 | 6.4469 | % | tt | 6.4469 | 6.4525 | met on the schematic |
-| Largest output step between adjacent trim codes | at most 0.5 | 0.45966 | % | fast | 0.45742 | 0.45966 | met on the schematic |
-| PSRR at 1 kHz and 10 mA | at least 45 | 64.221 | dB | fast temp=125 | 64.221 | 73.354 | met on the schematic |
-| PSRR at 100 kHz and 10 mA | at least 20 | 25.087 | dB | slow temp=125 | 25.087 | 33.434 | met on the schematic |
-| Undershoot for a 0.1 to 10 mA load step with 1 us edges | at most 150 | 148.29 | mV | slow temp=125 | 82.997 | 148.29 | met on the schematic |
-| Loop phase margin at 0.1 and 10 mA | at least 45 | 56.109 | deg | fast iload=0.0001 temp=-40 | 56.109 | 105.82 | met on the schematic |
+| Largest output step between adjacent trim codes | at most 0.5 | 0.45966 | % | fast | 0.45743 | 0.45966 | met on the schematic |
+| PSRR at 1 kHz and 10 mA | at least 45 | 62.567 | dB | fast temp=125 | 62.567 | 73.205 | met on the schematic |
+| PSRR at 100 kHz and 10 mA | at least 20 | 25.156 | dB | slow temp=125 | 25.156 | 33.557 | met on the schematic |
+| Undershoot for a 0.1 to 10 mA load step with 1 us edges | at most 150 | 141.5 | mV | slow temp=125 | 78.524 | 141.5 | met on the schematic |
+| Loop phase margin at 0.1 and 10 mA | at least 45 | 59.501 | deg | slow iload=0.0001 temp=-40 | 59.501 | 110.38 | met on the schematic |
 | Pass-device dropout at 10 mA, 2.7 V at its source, gate at 0.4 V | at most 300 | 69.583 | mV | slow | 69.583 | 69.583 | met on the schematic |
-| Input current less the load current | at most 120 | 117.24 | uA | tt | 117.22 | 117.24 | met on the schematic |
+| Input current less the load current | at most 120 | 117.29 | uA | tt | 117.27 | 117.29 | met on the schematic |
 | Untrimmed output after power-up at the design centre | at least 1.182, at most 1.218 | 1.1994 | V | tt | 1.1994 | 1.1994 | met on the schematic |
 | Untrimmed output after power-up lies inside the trim range | at least 1.14, at most 1.26 | 1.1992 | V | slow | 1.1992 | 1.1994 | met on the schematic |
 | Model against transistors, PSRR at 100 kHz and 10 mA | at most 3 |  | dB |  |  |  | not measured |
-| Peak of VOUT during power-up | at most 1.32 | 1.2557 | V | slow | 1.1994 | 1.2557 | met on the schematic |
-| Peak of VOUT after the falling load edge | at most 1.32 | 1.3314 | V | fast | 1.2868 | 1.3314 | missed on the schematic |
-| Least saturation headroom of any mirror device through the load step | at least 0 | 7.689 | mV | fast | 7.689 | 22.139 | met on the schematic |
-| Peak of VOUT while the supply rises and falls slowly with the reference and bias present | at most 1.32 | 1.2393 | V | fast | 1.2252 | 1.2393 | met on the schematic |
-| Untrimmed output once the slowly rising supply is up | at least 1.14, at most 1.26 | 1.1992 | V | slow | 1.1992 | 1.1994 | met on the schematic |
+| Peak of VOUT during power-up | at most 1.32 | 1.2337 | V | slow | 1.1994 | 1.2337 | met on the schematic |
+| Peak of VOUT after the falling load edge | at most 1.32 | 1.3292 | V | fast | 1.2854 | 1.3292 | missed on the schematic |
+| Least saturation headroom of any mirror device through the load step | at least 0 | 11.991 | mV | fast sample 3 | 11.991 | 39.556 | met on the schematic |
+| Peak of VOUT while the supply rises and falls in 100 us and in 1 ms with the reference and bias present | at most 1.32 | 1.2321 | V | slow | 1.217 | 1.2321 | met on the schematic |
+| Untrimmed output once the supply is up after each ramp | at least 1.14, at most 1.26 | 1.1992 | V | slow | 1.1992 | 1.1994 | met on the schematic |
 | Code read from open trim pins, at power-up and after the tester lets go | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
 | Code read after the tester drives the pins and lets go | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
 | Resistance from the selected tap to FB at the corner supply | at most 3 | 2.3018 | kOhm | slow | 0.98079 | 2.3018 | met on the schematic |
 | Largest gate voltage of any multiplexer device once the supply is up | at most 3.3 | 3.1778 | V | fast | 2.0031 | 3.1778 | met on the schematic |
 | Largest gate-source or gate-drain voltage of any device in the macro, settled at 1 mA | at most 3.3 | 3.1405 | V | fast | 1.967 | 3.1405 | met on the schematic |
-| Loop phase margin at 0.1 mA with the largest host capacitance allowed on VOUT | at least 45 | 52.892 | deg | fast chost=30p iload=0.0001 temp=-40 | 52.892 | 65.868 | met on the schematic |
-| Undershoot for the 0.1 to 10 mA load step with the largest host capacitance allowed on VOUT | at most 150 | 148.89 | mV | slow chost=30p temp=125 | 83.268 | 148.89 | met on the schematic |
+| Loop phase margin at 0.1 mA with the largest host capacitance allowed on VOUT | at least 45 | 57.41 | deg | fast chost=30p iload=0.0001 temp=-40 | 57.41 | 69.562 | met on the schematic |
+| Undershoot for the 0.1 to 10 mA load step with the largest host capacitance allowed on VOUT | at most 150 | 141.74 | mV | slow chost=30p temp=125 | 78.053 | 141.74 | met on the schematic |
+
+The same CI run signed off both drawn cells. signoff/ldo_ea.toml and signoff/ldo_bias.toml each ended SIGNOFF PASS with zero DRC errors and an LVS match for both cells. With both cells extracted, the amplifier's DC gain is 67.4 dB at its worst (fast) against the 60 dB the design budgets, and the least headroom of the sinks and loads that ldo_bias biases, through a step of the amplifier's branch currents, is 22.6 mV (fast, at least 0 mV). Both rows report "met", because every cell of their testbenches is drawn. The planted layout fault (the input pair's well tied to VIN) was caught by LVS, and the planted circuit fault (the pass device's width typed as 120 um) by the dropout row.
+
+The whole CI run took 19.3 minutes wall and 148 CPU minutes on 8 cores. The table gives the time of each testbench in that run, from its run folders.
+
+| Testbench | Runs | Seconds a run | Minutes in all |
+|---|---|---|---|
+| trim | 108 | 41 | 74.2 |
+| mirrors | 24 | 57 | 23.0 |
+| loadstep | 15 | 69 | 17.3 |
+| loop | 18 | 49 | 14.7 |
+| startup | 3 | 112 | 5.6 |
+| trimrange | 3 | 82 | 4.1 |
+| powercycle | 3 | 62 | 3.1 |
+| psrr | 6 | 24 | 2.4 |
+| trimpins, gates, iq, dropout | 8 | 22 | 2.9 |
 
 ## Using the project
 
@@ -149,7 +165,7 @@ ldotrim::verify $code                     ;# reads the code again against 1.2 V 
 
 Everything not met or not built yet is listed in signoff/pending, which CI prints. In short:
 
-- The peak of VOUT after the falling load edge is LOADPEAK V at the fast corner, above the 1.32 V kept for the 1.2 V devices on the rail. The attempts, each with its run, are in runs/loadstep_peak.md, and the analysis in doc/failures/overshoot-peak-fast.md.
+- The peak of VOUT after the falling load edge is 1.329 V at the fast corner, above the 1.32 V kept for the 1.2 V devices on the rail. The attempts, each with its run, are in runs/loadstep_peak.md, and the analysis in doc/failures/overshoot-peak-fast.md.
 - The Verilog-A model of the loop, its testbench, its row model_psrr and the planted circuit fault that moves a figure of the model are not built yet.
 - The project's own scripts for the substrate-tie distance (LU.b) and the wide-metal spacing rules on the drawn core are not built yet.
 - While the hold is asserted with IBIAS absent and VIN at 3.6 V, the pass device is off with its gate at VIN and its drain at 0 V, and 14 devices see more than 3.3 V across a gate. The gates testbench judges only the released state.
