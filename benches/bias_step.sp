@@ -43,6 +43,10 @@ let vds_ms1 = v(xea.f1)
 let vds_ms2 = v(xea.f2)
 let vds_ml1 = v(vin) - v(xea.l1)
 let vds_ml2 = v(vin) - v(xea.l2)
-.include bias_step.meas
+set headroom_bench = bias_step
+set headroom_figure = headroom_mv
+set headroom_devices = ( ms1 ms2 ml1 ml2 )
+let headroom_stop = 59.9u
+.include headroom.meas
 .endc
 .end

@@ -24,14 +24,28 @@ shell tclsh $ROOT/benches/mirrors.tcl mirrors_listing.txt mirrors mt:xdut.vbp:vi
 source mirrors_save.cir
 
 * step the load
-* The edges come earlier than in the loadstep testbench, because the loop
-* settles within 5 us and the eight mismatch samples of each corner run this
-* deck.
+* The load is held for 20 us, half as long as in the loadstep testbench,
+* because the loop settles within 5 us and the eight mismatch samples of each
+* corner run this deck.
 .include optran.inc
 tran 5n 45u
 source mirrors_sat.cir
 
 * Figure
-.include mirrors.meas
+let vds_mt = v(vin) - v(xdut.xea.ts)
+let vds_mtc = v(xdut.xea.ts) - v(xdut.xea.tail)
+let vds_ms1 = v(xdut.xea.f1)
+let vds_ms2 = v(xdut.xea.f2)
+let vds_mc1 = v(xdut.xea.d1) - v(xdut.xea.f1)
+let vds_mc2 = v(xdut.vg) - v(xdut.xea.f2)
+let vds_ml1 = v(vin) - v(xdut.xea.l1)
+let vds_ml2 = v(vin) - v(xdut.xea.l2)
+let vds_mlc1 = v(xdut.xea.l1) - v(xdut.xea.d1)
+let vds_mlc2 = v(xdut.xea.l2) - v(xdut.vg)
+set headroom_bench = mirrors
+set headroom_figure = mirror_margin_mv
+set headroom_devices = ( mt mtc ms1 ms2 mc1 mc2 ml1 ml2 mlc1 mlc2 )
+let headroom_stop = 44.9u
+.include headroom.meas
 .endc
 .end

@@ -1,14 +1,9 @@
 # Mirror device finder
 
-# Usage: tclsh mirrors.tcl LISTING PREFIX NAME:GATE:NET:NET ...
-# Reads the expanded netlist that ngspice's `listing e` printed and finds each
-# named device by its gate net and the two nets of its channel, in either
-# order, because an extracted netlist may swap drain and source and renames
-# every device. It writes PREFIX_save.cir, which saves the saturation voltage
-# of every instance found, and PREFIX_sat.cir, which forms sat_NAME, the
-# largest of those voltages at each time point. A device drawn as several
-# instances has one vector. Any device that is not found stops the finder
-# with no files written, so the testbench prints no figure.
+# An extracted netlist renames every device and may swap drain and source, so
+# each device is found in ngspice's expanded listing by its gate net and the
+# two nets of its channel, in either order. A device that is not found stops
+# the finder with no files written, and the testbench then prints no figure.
 
 proc say {message} {
     puts "mirrors: $message"

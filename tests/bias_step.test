@@ -4,12 +4,6 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-# Take the drain-source lets from the testbench itself
-set channel [open [file join $root benches bias_step.sp] r]
-set deck [read $channel]
-close $channel
-set vdsLets [regexp -all -inline -line {^let vds_.*$} $deck]
-
 # Run the arithmetic on stand-in nodes
 # Each group's largest saturation voltage is a node of its own, as the device
 # finder forms it (its own tests are in mirrors.test). ML1's saturation
@@ -35,8 +29,8 @@ proc stepOutput {title peakMs1 peakMl1 {skip {}} {stop 60u}} {
             lappend control "let $node = v($node)"
         }
     }
-    lappend control {*}$::vdsLets
-    return [measureOutput bias_step $title $netlist $control]
+    lappend control {*}[figureLines bias_step]
+    return [measureOutput headroom $title $netlist $control]
 }
 
 proc least {output} {

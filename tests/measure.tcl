@@ -59,3 +59,13 @@ proc figures {output checks} {
     }
     return ok
 }
+
+# Lines of a testbench's control block that set up its arithmetic
+# The headroom testbenches form vds_NAME and name their devices and figure in
+# the deck itself, so the tests run exactly those lines.
+proc figureLines {bench} {
+    set channel [open [file join $::root benches $bench.sp] r]
+    set deck [read $channel]
+    close $channel
+    return [regexp -all -inline -line {^(?:let vds_|set headroom_|let headroom_stop).*$} $deck]
+}

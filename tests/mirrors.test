@@ -32,7 +32,8 @@ proc mirrorsOutput {title ts vg {satMl2 "0 0.1 100u 0.1"} {skip {}} {stop 45u}} 
             default {lappend control "let sat_$device = 0.1 + 0 * time"}
         }
     }
-    measureOutput mirrors $title $netlist $control
+    lappend control {*}[figureLines mirrors]
+    measureOutput headroom $title $netlist $control
 }
 
 proc margin {output} {
@@ -131,7 +132,7 @@ proc largest {first second} {
         remcirc {}] $lines]
     regsub {^[^\n]*\n\.control\n} $lines {} lines
     regsub {\.endc\s*$} $lines {} lines
-    set output [measureOutput mirrors "two instances" \
+    set output [measureOutput headroom "two instances" \
         [list "Vfirst first 0 pwl($first)" "Vsecond second 0 pwl($second)"] \
         [list "tran 100n 4u" {*}[split $lines \n] \
             "meas tran sat_mt_early find sat_mt at=1u" "meas tran sat_mt_late find sat_mt at=3u"]]
