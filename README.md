@@ -59,7 +59,7 @@ Below the supply at which the hold takes the gate (about 1.09 V at tt, 1.39 V at
 
 ## Results
 
-The table below is build/signoff/ldo/spec/table.md as `signoff run signoff/ldo.toml` wrote it in `bash .ci/run` on a clean clone of commit 26e5752 (2026-12-25), which ended SIGNOFF OPEN: every row is met except the two listed in signoff/pending. In every row ldo_ea and ldo_bias are their extracted layouts (capacitance only), and the other blocks are schematics with estimated wire loads. Because some cells are schematics, signoff words each status as "on the schematic". The Verilog-A model is not built yet. "Where" names the corner (tt: 3.3 V, 25 C; slow: ss, 2.7 V, -40 C, wcs resistors and capacitors; fast: ff, 3.6 V, 125 C, bcs) and the settings that gave the worst figure; "sample" marks a mismatch sample.
+The table below is build/signoff/ldo/spec/table.md as `signoff run signoff/ldo.toml` wrote it in `bash .ci/run` on a clean clone of commit 8500e8d (2026-12-25), which ended SIGNOFF OPEN: every row is met except the two listed in signoff/pending. In every row ldo_ea and ldo_bias are their extracted layouts (capacitance only), and the other blocks are schematics with estimated wire loads. Because some cells are schematics, signoff words each status as "on the schematic". The Verilog-A model is not built yet. "Where" names the corner (tt: 3.3 V, 25 C; slow: ss, 2.7 V, -40 C, wcs resistors and capacitors; fast: ff, 3.6 V, 125 C, bcs) and the settings that gave the worst figure; "sample" marks a mismatch sample.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -93,18 +93,18 @@ The table below is build/signoff/ldo/spec/table.md as `signoff run signoff/ldo.t
 
 The same CI run signed off both drawn cells. signoff/ldo_ea.toml and signoff/ldo_bias.toml each ended SIGNOFF PASS with zero DRC errors and an LVS match for both cells. With both cells extracted, the amplifier's DC gain is 67.4 dB at its worst (fast) against the 60 dB the design budgets, and the least headroom of the sinks and loads that ldo_bias biases, through a step of the amplifier's branch currents, is 22.6 mV (fast, at least 0 mV). Both rows report "met", because every cell of their testbenches is drawn. The planted layout fault (the input pair's well tied to VIN) was caught by LVS, and the planted circuit fault (the pass device's width typed as 120 um) by the dropout row.
 
-The whole CI run took 19.3 minutes wall and 148 CPU minutes on 8 cores. The table gives the time of each testbench in that run, from its run folders.
+The whole CI run took 19.6 minutes wall and 151 CPU minutes on 8 cores. The table gives the time of each testbench in that run, from its run folders.
 
 | Testbench | Runs | Seconds a run | Minutes in all |
 |---|---|---|---|
-| trim | 108 | 41 | 74.2 |
-| mirrors | 24 | 57 | 23.0 |
-| loadstep | 15 | 69 | 17.3 |
-| loop | 18 | 49 | 14.7 |
-| startup | 3 | 112 | 5.6 |
-| trimrange | 3 | 82 | 4.1 |
-| powercycle | 3 | 62 | 3.1 |
-| psrr | 6 | 24 | 2.4 |
+| trim | 108 | 41 | 73.7 |
+| mirrors | 24 | 61 | 24.3 |
+| loadstep | 15 | 71 | 17.7 |
+| loop | 18 | 49 | 14.8 |
+| startup | 3 | 118 | 5.9 |
+| trimrange | 3 | 93 | 4.6 |
+| powercycle | 3 | 61 | 3.1 |
+| psrr | 6 | 28 | 2.8 |
 | trimpins, gates, iq, dropout | 8 | 22 | 2.9 |
 
 ## Using the project

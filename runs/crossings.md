@@ -29,7 +29,7 @@ Command: `signoff sim runs/crossings.toml dropout loop psrr loadstep mirrors tri
 | trim range up, % | at least 5 | 6.46 | 6.46 | 6.45 | 6.46 |
 | largest trim step, % | at most 0.5 | 0.464 | 0.464 | 0.458 | 0.461 |
 
-Every block works at every crossing. The only row missed is the peak after the falling load edge, which misses at the locked corners too and stands in signoff/pending as loadstep_peak (runs/loadstep_peak.md). Its worst figure here, 1.344 V at ss, 3.6 V and 125 C, lies below the 1.350 V that the slow corner reaches at 125 C. The mirror margin is lowest at the two hot crossings with wcs capacitors and at 3.6 V (5.8 and 6.4 mV), against 12.0 mV, the least of eight mismatch samples at the fast corner with the core extracted in the CI run of commit 26e5752, so no crossing row was added for it.
+Every block works at every crossing. The only row missed is the peak after the falling load edge, which misses at the locked corners too and stands in signoff/pending as loadstep_peak (runs/loadstep_peak.md). Its worst figure here, 1.344 V at ss, 3.6 V and 125 C, lies below the 1.350 V that the slow corner reaches at 125 C. The mirror margin is lowest at the two hot crossings with wcs capacitors and at 3.6 V (5.8 and 6.4 mV), against 12.0 mV, the least of eight mismatch samples at the fast corner with the core extracted in the CI run of commit 8500e8d, so no crossing row was added for it.
 
 ## Start-up and power cycles
 

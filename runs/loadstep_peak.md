@@ -13,7 +13,7 @@ Row loadstep_peak: VOUT after the falling load edge (10 to 0.1 mA in 1 us) at mo
 | 6 | Cc 7 pF with Rz 7 or 10 kOhm | scratch, ss, 2.7 V, 125 C, 30 pF host | 1.3339, 1.3303 V | undershoot 151.1, 150.7 mV |
 | 7 | Cc 9 pF, Rz 8 kOhm (taken) | signoff sim loadstep --corner slow and fast, this commit's schematic | 1.3314 V at ff, 125 C; 1.3498 V at ss, 2.7 V, 125 C | none: phase margin 56.1 deg at ff, -40 C, 0.1 mA |
 
-The load mirror change that gave the undershoot its margin (runs/undershoot.md, attempt 1) was not aimed at this row. With it and with ldo_ea and ldo_bias extracted, the CI run of commit 26e5752 gave 1.329 V at the fast corner, and `signoff sim signoff/ldo.toml loadstep --corner slow --at temp=125` gave 1.346 V at ss, 2.7 V and 125 C.
+The load mirror change that gave the undershoot its margin (runs/undershoot.md, attempt 1) was not aimed at this row. With it and with ldo_ea and ldo_bias extracted, the CI run of commit 8500e8d gave 1.329 V at the fast corner, and `signoff sim signoff/ldo.toml loadstep --corner slow --at temp=125` gave 1.346 V at ss, 2.7 V and 125 C.
 
 The baseline of attempts 4 to 6, Cc 8 pF and Rz 6 kOhm at ss, 2.7 V, 125 C and 30 pF, gave 1.3425 V and 151.0 mV.
 
