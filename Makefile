@@ -13,9 +13,9 @@ LAYOUTS := ldo_ea ldo_bias
 GDS := $(addprefix build/gds/,$(addsuffix .gds,$(LAYOUTS)))
 PNGS := $(addprefix doc/layout/,$(addsuffix .png,$(LAYOUTS)))
 
-.PHONY: all netlists schematics layout layout-png sim test test-trim signoff clean
+.PHONY: all netlists schematics layout layout-png model sim test test-trim signoff clean
 
-all: netlists
+all: netlists model
 
 # Generated schematics
 xschem/ldo_divider.sch: xschem/ldo_divider.tcl
@@ -55,6 +55,13 @@ doc/layout/%.png: build/gds/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
 layout-png: $(PNGS)
+
+# Behavioural model, compiled by OpenVAF
+build/model/ldo.osdi: model/ldo.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+model: build/model/ldo.osdi
 
 sim: netlists
 	signoff sim signoff/ldo.toml startup --corner tt

@@ -15,14 +15,7 @@ Xea VIN GND FB VREF VG vbn vcn vbp vcp ldo_ea
 Xpass VIN VG VOUT ldo_pass
 
 * Miller capacitor and its series resistor
-* 9 pF holds the crossover at 4.0 MHz at ff, -40 C and 0.1 mA, where the input
-* pair's gm is highest, and feeds most of a fast VOUT drop to the gate. The
-* 8 kOhm puts a left-half-plane zero near 2.2 MHz, which buys back the phase
-* lost to the light-load output pole.
-* Two units, because one of 77.4 um square would pass the kit's largest MIM
-XCc1 VG vz cap_cmim w=54.7e-6 l=54.7e-6 m=1
-XCc2 VG vz cap_cmim w=54.7e-6 l=54.7e-6 m=1
-XRz vz VOUT GND rppd w=1e-6 l=30.5e-6 m=1 b=0
+Xmiller VG VOUT GND ldo_miller
 
 * feedback divider and trim
 Xdivider VSENSE GND tap31 tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16
@@ -40,3 +33,15 @@ XwFB FB GND cparasitic C=20f
 XwVOUT VOUT GND cparasitic C=200f
 
 .ends ldo
+
+* Miller capacitor and its series resistor
+.subckt ldo_miller VG VOUT GND
+* 9 pF holds the crossover at 4.0 MHz at ff, -40 C and 0.1 mA, where the input
+* pair's gm is highest, and feeds most of a fast VOUT drop to the gate. The
+* 8 kOhm puts a left-half-plane zero near 2.2 MHz, which buys back the phase
+* lost to the light-load output pole.
+* Two units, because one of 77.4 um square would pass the kit's largest MIM
+XCc1 VG vz cap_cmim w=54.7e-6 l=54.7e-6 m=1
+XCc2 VG vz cap_cmim w=54.7e-6 l=54.7e-6 m=1
+XRz vz VOUT GND rppd w=1e-6 l=30.5e-6 m=1 b=0
+.ends ldo_miller

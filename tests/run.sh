@@ -22,6 +22,7 @@ step() {
 
 step netlists make netlists
 step layouts make layout
+step model make model
 step "trim procedure tests" tclsh tests/all.tcl
 
 # Sign off every configuration of the project

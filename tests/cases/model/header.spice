@@ -1,0 +1,3 @@
+* Model extraction case: corner header
+.temp 25
+.param vdd=3.3
