@@ -124,8 +124,10 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), xschem, ngspic
 | Configuration | Kind | What it judges |
 |---|---|---|
 | signoff/ldo.toml | models | every row of the specification and the project's own rows on the whole macro, with ldo_ea and ldo_bias extracted, and the planted circuit fault |
-| signoff/ldo_ea.toml | analog | DRC, LVS and extraction of ldo_ea and ldo_bias, the amplifier's DC gain (at least 60 dB) loaded by the pass device and the Miller network, and the planted layout fault |
-| signoff/ldo_bias.toml | analog | DRC, LVS and extraction of ldo_bias and ldo_ea, and the least headroom of the sinks and loads that vcn and vcp bias through a step of the amplifier's branch currents |
+| signoff/ldo_ea.toml | analog | DRC, LVS and extraction of ldo_ea and ldo_bias, the amplifier's DC gain (at least 60 dB) loaded by the pass device and the Miller network, the substrate-tie distance and wide-metal spacing of ldo_ea, and the planted layout fault |
+| signoff/ldo_bias.toml | analog | DRC, LVS and extraction of ldo_bias and ldo_ea, the least headroom of the sinks and loads that vcn and vcp bias through a step of the amplifier's branch currents, and the substrate-tie distance and wide-metal spacing of ldo_bias |
+
+The rules testbench of each analog configuration runs layout/rules.py on the cell's GDS. The script measures the largest distance from N+ Activ outside NWell to a contacted substrate tie, which the kit's rule LU.b limits to 20 um, and counts the pairs of facing lines that break the wide-metal spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. Its figures do not depend on the corner. You can run it on any GDS with one top cell, for example `$PYTHON_EXE layout/rules.py build/gds/ldo_ea.gds`, and it is tested by tests/rules.test on layouts drawn by tests/cases/rules_cases.py.
 
 The testbenches of the two analog configurations take the pass device, the Miller network and the output capacitor from benches/passload.inc, which holds the PDK's devices at the sizes of ldo_pass, spice/ldo.spice and ldo_cout. Every cell of those testbenches is then drawn, and no ideal source stands between blocks.
 
@@ -167,7 +169,6 @@ Everything not met or not built yet is listed in signoff/pending, which CI print
 
 - The peak of VOUT after the falling load edge is 1.329 V at the fast corner, above the 1.32 V kept for the 1.2 V devices on the rail. The attempts, each with its run, are in runs/loadstep_peak.md, and the analysis in doc/failures/overshoot-peak-fast.md.
 - The Verilog-A model of the loop, its testbench, its row model_psrr and the planted circuit fault that moves a figure of the model are not built yet.
-- The project's own scripts for the substrate-tie distance (LU.b) and the wide-metal spacing rules on the drawn core are not built yet.
 - While the hold is asserted with IBIAS absent and VIN at 3.6 V, the pass device is off with its gate at VIN and its drain at 0 V, and 14 devices see more than 3.3 V across a gate. The gates testbench judges only the released state.
 
 The design review, with the test or run that covers each finding, is in doc/design_review.rst. Each design failure met so far has a short note in doc/failures/.
