@@ -13,7 +13,7 @@ LAYOUTS := ldo_ea ldo_bias
 GDS := $(addprefix build/gds/,$(addsuffix .gds,$(LAYOUTS)))
 PNGS := $(addprefix doc/layout/,$(addsuffix .png,$(LAYOUTS)))
 
-.PHONY: all netlists schematics layout layout-png sim test test-trim signoff clean
+.PHONY: all netlists schematics layout layout-png sim test test-trim signoff clean curves curves-sim plotvenv
 
 all: netlists
 
@@ -58,6 +58,49 @@ layout-png: $(PNGS)
 
 sim: netlists
 	signoff sim signoff/ldo.toml startup --corner tt
+
+# Datasheet curves
+# The commit is read before the runs start, so the pictures name the tree
+# that was simulated.
+CURVES := build/curves
+PLOTVENV := build/plotvenv
+SIGNOFF_SIM := signoff sim signoff/ldo.toml
+CURVE_RUNS := psrr_100u psrr_10m loop_100u loop_10m loadstep_slow loadstep_fast trimrange startup powercycle
+run_psrr_100u := psrr --corner tt --at iload=1e-4 --at temp=25
+run_psrr_10m := psrr --corner tt --at iload=1e-2 --at temp=25
+run_loop_100u := loop --corner tt --at iload=1e-4 --at temp=25 --at chost=0
+run_loop_10m := loop --corner tt --at iload=1e-2 --at temp=25 --at chost=0
+run_loadstep_slow := loadstep --corner slow --at temp=125 --at chost=0
+run_loadstep_fast := loadstep --corner fast --at temp=125 --at chost=0
+run_trimrange := trimrange --corner tt
+run_startup := startup --corner tt
+run_powercycle := powercycle --corner tt
+
+$(PLOTVENV)/installed:
+	python3 -m venv $(PLOTVENV)
+	$(PLOTVENV)/bin/pip install -q matplotlib
+	touch $@
+
+plotvenv: $(PLOTVENV)/installed
+
+$(CURVES)/commit: netlists layout
+	rm -rf $(CURVES)
+	mkdir -p $(CURVES)
+	echo "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo -dirty)" > $@
+
+# One core for each run, so make -j 3 stays within three cores
+# signoff sim exits non-zero when a row is missed (loadstep_peak at fast), so
+# its status is only reported, and the plotting script refuses missing data.
+$(CURVES)/%/command: $(CURVES)/commit
+	@echo "curves: $(SIGNOFF_SIM) $(run_$*)"
+	@$(SIGNOFF_SIM) $(run_$*) --out $(CURVES)/$* -j 1 > $(CURVES)/$*.log 2>&1 \
+		|| echo "curves: $* ended with status $$?, see $(CURVES)/$*.log"
+	echo "$(SIGNOFF_SIM) $(run_$*)" > $@
+
+curves-sim: $(addprefix $(CURVES)/,$(addsuffix /command,$(CURVE_RUNS)))
+
+curves: curves-sim plotvenv
+	$(PLOTVENV)/bin/python doc/curves.py $(CURVES) doc/curves
 
 test-trim:
 	$(TCLSH) tests/all.tcl

@@ -20,5 +20,8 @@ tran 5n 60u
 
 * Figures
 .include loadstep.meas
+
+* Write the output curve
+wrdata loadstep.txt v(vout)
 .endc
 .end

@@ -30,5 +30,8 @@ ac dec 40 1k 1g
 
 * Figures
 .include loop.meas
+
+* Write the loop gain curve
+wrdata loop.txt gain_db phase_deg
 .endc
 .end

@@ -25,5 +25,9 @@ tran 20n 2.1m 0 1u uic
 
 * Figures
 .include powercycle.meas
+
+* Write the curves of both cycles
+wrdata powercycle_100u.txt tran1.v(vin) tran1.v(vout)
+wrdata powercycle_1m.txt tran2.v(vin) tran2.v(vout)
 .endc
 .end

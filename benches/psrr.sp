@@ -16,5 +16,8 @@ ac dec 20 100 10meg
 
 * Figures
 .include psrr.meas
+
+* Write the rejection curve
+wrdata psrr.txt rejection
 .endc
 .end

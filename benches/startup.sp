@@ -51,5 +51,8 @@ tran 10n 60u uic
 
 * Figures
 .include startup.meas
+
+* Write the curves of case a
+wrdata startup.txt v(vin_a) v(vout_a)
 .endc
 .end

@@ -87,5 +87,8 @@ end
 
 * Figures
 .include trimrange.meas
+
+* Write the readings of codes 0 to 31
+echo $&outputs > trimrange.txt
 .endc
 .end
