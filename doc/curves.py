@@ -11,7 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 DPI = 100
-NETLIST = "transistors, ldo_ea and ldo_bias extracted (capacitance only)"
+EXTRACTED = "transistors, ldo_ea and ldo_bias extracted (capacitance only)"
+SCHEMATIC = "transistors, every block a schematic"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -86,7 +87,8 @@ def spice_number(text):
 
 def caption(figure, runs, commit):
     lines = [run.command for run in runs]
-    lines.append(f"Netlist: {NETLIST}. Commit {commit}.")
+    netlist = SCHEMATIC if any("--schematic" in run.command for run in runs) else EXTRACTED
+    lines.append(f"Netlist: {netlist}. Commit {commit}.")
     figure.text(0.01, 0.01, "\n".join(lines), fontsize=7, family="monospace", va="bottom", ha="left")
 
 
@@ -117,6 +119,14 @@ def interpolate(xs, ys, x):
     raise CurveError(f"{x} lies outside the scale")
 
 
+def pwl(times, values, time):
+    if time <= times[0]:
+        return values[0]
+    if time >= times[-1]:
+        return values[-1]
+    return interpolate(times, values, time)
+
+
 def draw_psrr(curves, output, commit):
     runs = [Run(curves, "psrr_100u"), Run(curves, "psrr_10m")]
     figure, axes = plt.subplots(figsize=(6.4, 4.4))
@@ -124,8 +134,6 @@ def draw_psrr(curves, output, commit):
         frequency, (rejection,) = run.columns("psrr.txt", 1)
         axes.semilogx(frequency, rejection, label=label)
 
-    # Mark the limits at 10 mA
-    axes.plot([1e3, 1e5], [45, 20], "v", color="tab:red", label="limit at 10 mA")
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("PSRR (dB)")
     axes.set_title("Supply rejection at tt (3.3 V, 25 C)")
@@ -137,7 +145,7 @@ def draw_psrr(curves, output, commit):
 def draw_loop(curves, output, commit):
     runs = [Run(curves, "loop_100u"), Run(curves, "loop_10m")]
     figure, (gain_axes, phase_axes) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.6))
-    for run, label, color in zip(runs, ["0.1 mA", "10 mA"], ["tab:blue", "tab:orange"]):
+    for run, label, color, height in zip(runs, ["0.1 mA", "10 mA"], ["tab:blue", "tab:orange"], [0.2, 0.1]):
         frequency, (gain, phase) = run.columns("loop.txt", 2)
         gain_axes.semilogx(frequency, gain, color=color, label=label)
         phase_axes.semilogx(frequency, phase, color=color, label=label)
@@ -151,22 +159,25 @@ def draw_loop(curves, output, commit):
         margin -= 360 * math.floor((margin + 180) / 360)
         gain_axes.plot([crossover], [0], "o", color=color)
         phase_axes.plot([crossover], [phase_there], "o", color=color)
-        phase_axes.annotate(
-            f"{crossover / 1e6:.2f} MHz, PM {margin:.1f} deg",
-            (crossover, phase_there),
-            textcoords="offset points",
-            xytext=(-150, -14 if color == "tab:blue" else 8),
-            fontsize=8,
-            color=color,
+        phase_axes.vlines(crossover, phase_there - margin, phase_there, color=color, linewidth=2, alpha=0.5)
+        phase_axes.text(
+            0.03, height, f"{label}: crossover {crossover / 1e6:.2f} MHz, PM {margin:.1f} deg",
+            transform=phase_axes.transAxes, fontsize=8, color=color,
         )
         print(f"curves: {run.name} crosses 0 dB at {crossover:.4g} Hz with {margin:.2f} deg of phase margin")
 
+    # Keep the axes to the decades around the crossover
     gain_axes.axhline(0, color="gray", linewidth=0.8)
+    gain_axes.set_ylim(-60, 80)
     gain_axes.set_ylabel("Loop gain (dB)")
     gain_axes.set_title("Loop gain and phase at tt (3.3 V, 25 C)")
     gain_axes.legend()
+    phase_axes.axhline(-180, color="gray", linewidth=0.8)
+    phase_axes.set_ylim(-300, 0)
+    phase_axes.set_yticks(range(-270, 1, 45))
     phase_axes.set_ylabel("Phase (deg)")
     phase_axes.set_xlabel("Frequency (Hz)")
+    phase_axes.set_xlim(1e3, 1e8)
     for axes in (gain_axes, phase_axes):
         axes.grid(True, which="both", alpha=0.3)
     save(figure, runs, commit, output, "loop.png", 3)
@@ -187,48 +198,59 @@ def step_source(run):
 
 def draw_loadstep(curves, output, commit):
     runs = [Run(curves, "loadstep_slow"), Run(curves, "loadstep_fast")]
-    figure, (vout_axes, load_axes) = plt.subplots(
-        2, 1, sharex=True, figsize=(6.4, 5.6), gridspec_kw={"height_ratios": [3, 1]}
+    figure, panels = plt.subplots(
+        2, 2, sharex="col", sharey="row", figsize=(7.2, 5.6), gridspec_kw={"height_ratios": [3, 1]}
     )
-    labels = ["slow, 125 C (worst undershoot)", "fast, 125 C (worst peak)"]
-    for run, label in zip(runs, labels):
+    labels = ["slow, 125 C", "fast, 125 C"]
+    windows = [(9e-6, 16e-6), (39e-6, 46e-6)]
+    for run, label, height in zip(runs, labels, [0.16, 0.08]):
         time, (vout,) = run.columns("loadstep.txt", 1)
         step_times, step_currents, resistance = step_source(run)
-        microseconds = [t * 1e6 for t in time]
-        load = [1e3 * (interpolate(step_times, step_currents, t) + v / resistance) for t, v in zip(time, vout)]
 
         # Take both figures as loadstep.meas does
         before_rise = interpolate(time, vout, 9.9e-6)
         lowest = min(v for t, v in zip(time, vout) if 10e-6 <= t <= 40e-6)
         highest = max(v for t, v in zip(time, vout) if 40e-6 <= t <= 60e-6)
-        line = vout_axes.plot(microseconds, vout, label=label)[0]
-        load_axes.plot(microseconds, load, color=line.get_color())
-        print(f"curves: {run.name} undershoot {1e3 * (before_rise - lowest):.1f} mV, peak {highest:.4f} V")
-        if "slow" in run.command:
-            vout_axes.annotate(
-                f"undershoot {1e3 * (before_rise - lowest):.1f} mV",
-                (microseconds[vout.index(lowest)], lowest),
-                textcoords="offset points", xytext=(12, 0), fontsize=8, color=line.get_color(),
-            )
-        else:
-            vout_axes.annotate(
-                f"peak {highest:.3f} V",
-                (microseconds[vout.index(highest)], highest),
-                textcoords="offset points", xytext=(12, -4), fontsize=8, color=line.get_color(),
-            )
+        undershoot = 1e3 * (before_rise - lowest)
+        print(f"curves: {run.name} undershoot {undershoot:.1f} mV, peak {highest:.4f} V")
 
-    vout_axes.axhline(1.32, color="tab:red", linestyle="--", linewidth=0.8, label="peak limit 1.32 V")
-    vout_axes.set_ylabel("VOUT (V)")
-    vout_axes.set_title("Load step 0.1 to 10 mA with 1 us edges, worst corners")
-    vout_axes.legend(fontsize=8, loc="lower right")
-    load_axes.set_ylabel("Load (mA)")
-    load_axes.set_xlabel("Time (us)")
-    for axes in (vout_axes, load_axes):
+        # Draw each edge in its own window
+        for column, (first, last) in enumerate(windows):
+            inside = [k for k, t in enumerate(time) if first <= t <= last]
+            microseconds = [time[k] * 1e6 for k in inside]
+            load = [1e3 * (pwl(step_times, step_currents, time[k]) + vout[k] / resistance) for k in inside]
+            line = panels[0][column].plot(microseconds, [vout[k] for k in inside], label=label)[0]
+            panels[1][column].plot(microseconds, load, color=line.get_color())
+        color = line.get_color()
+        panels[0][0].text(
+            0.3, height, f"{label}: undershoot {undershoot:.1f} mV",
+            transform=panels[0][0].transAxes, fontsize=8, color=color,
+        )
+        panels[0][1].text(
+            0.45, height + 0.5, f"{label}: peak {highest:.3f} V",
+            transform=panels[0][1].transAxes, fontsize=8, color=color,
+        )
+
+    # Label both edges
+    panels[0][0].set_title("Rising load", fontsize=10)
+    panels[0][1].set_title("Falling load", fontsize=10)
+    panels[0][0].set_ylabel("VOUT (V)")
+    panels[1][0].set_ylabel("Load (mA)")
+    panels[0][1].legend(fontsize=8, loc="lower right")
+    for axes in panels[1]:
+        axes.set_xlabel("Time (us)")
+    for axes in panels.flat:
         axes.grid(True, alpha=0.3)
+    figure.suptitle(
+        "Load step 0.1 to 10 mA with 1 us edges at the results table's worst corners\n"
+        "for undershoot (slow, 125 C) and for the peak (fast, 125 C)",
+        fontsize=11,
+    )
     save(figure, runs, commit, output, "loadstep.png", 3)
 
 
 def draw_trimrange(curves, output, commit):
+    # Read the outputs of codes 0 to 31
     run = Run(curves, "trimrange")
     path = run.file("trimrange.txt")
     try:
@@ -238,6 +260,7 @@ def draw_trimrange(curves, output, commit):
     if len(outputs) != 32 or not all(0.5 < value < 2 for value in outputs):
         raise CurveError(f"{path}: expected 32 readings between 0.5 and 2 V")
 
+    # Draw them with the open-pin code marked
     figure, axes = plt.subplots(figsize=(6.4, 4.4))
     axes.plot(range(32), outputs, "o-", markersize=4)
     axes.plot([16], [outputs[16]], "o", color="tab:red", label=f"open pins, code 16: {outputs[16]:.4f} V")
@@ -261,7 +284,7 @@ def draw_startup(curves, output, commit):
     axes.plot(microseconds, vout, label="VOUT")
     axes.set_xlabel("Time (us)")
     axes.set_ylabel("Voltage (V)")
-    axes.set_title("Power-up with the supply, reference and bias ramped in 10 us, 1 mA")
+    axes.set_title("Power-up at tt with supply, reference and bias ramped in 10 us")
     axes.grid(True, alpha=0.3)
     axes.legend()
     save(figure, [run], commit, output, "startup.png", 2)
@@ -273,6 +296,7 @@ def draw_powercycle(curves, output, commit):
     for axes, name, ramp, unit, factor in zip(
         panels, ["powercycle_100u.txt", "powercycle_1m.txt"], ["100 us", "1 ms"], ["us", "ms"], [1e6, 1e3]
     ):
+        # Draw each cycle in its own panel
         time, (vin, vout) = run.columns(name, 2)
         axes.plot([t * factor for t in time], vin, label="VIN")
         axes.plot([t * factor for t in time], vout, label="VOUT")
@@ -291,6 +315,7 @@ def main():
         return 2
     curves = Path(sys.argv[1])
     output = Path(sys.argv[2])
+    # Draw every picture, stopping at the first missing or garbled file
     try:
         commit = read_commit(curves)
         output.mkdir(parents=True, exist_ok=True)

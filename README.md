@@ -107,6 +107,21 @@ The whole CI run took 19.6 minutes wall and 151 CPU minutes on 8 cores. The tabl
 | psrr | 6 | 28 | 2.8 |
 | trimpins, gates, iq, dropout | 8 | 22 | 2.9 |
 
+## Curves
+
+The pictures in doc/curves are drawn by `make -j 3 curves`. The target runs the testbenches below with `signoff sim`, one core each, into folders under build/curves, and doc/curves.py then draws each picture from the small text files that the testbenches write into their run folders. The script runs in build/plotvenv, which the target creates with matplotlib from PyPI. Below each picture are the commands of its runs, the netlist (transistors, with ldo_ea and ldo_bias extracted, capacitance only) and the commit of the tree, marked -dirty if the tree had changes. CI does not redraw the pictures, so you commit them after a run.
+
+| Picture | Testbench | Where | What it shows |
+|---|---|---|---|
+| doc/curves/psrr.png | psrr | tt, 0.1 and 10 mA | PSRR from 100 Hz to 10 MHz |
+| doc/curves/loop.png | loop | tt, 0.1 and 10 mA | loop gain and phase, with the crossover and the phase margin marked |
+| doc/curves/loadstep.png | loadstep | slow and fast, 125 C | VOUT and the load current at both edges of the 0.1 to 10 mA step |
+| doc/curves/trimrange.png | trimrange | tt | VOUT at 1 mA against the trim code |
+| doc/curves/startup.png | startup | tt | VIN and VOUT of the power-up with supply, reference and bias ramped together in 10 us |
+| doc/curves/powercycle.png | powercycle | tt | VIN and VOUT through the 100 us and the 1 ms power cycles |
+
+The load step is drawn at the corners of the worst undershoot (slow, 125 C) and the worst peak (fast) in the results table. Row loadstep_peak is judged at each corner's own temperature only, and at slow and 125 C the peak reaches 1.348 V.
+
 ## Using the project
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), xschem, ngspice with the PDK's OSDI models, tclsh with tcltest, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
@@ -117,6 +132,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), xschem, ngspic
 | `make layout` | draws ldo_ea and ldo_bias with Magic into build/gds |
 | `make layout-png` | redraws the layout pictures in doc/layout from build/gds |
 | `make sim` | powers the macro up at the typical corner and prints the start-up figures |
+| `make -j 3 curves` | runs the testbenches of the curves and redraws the pictures in doc/curves |
 | `make test-trim` | runs the tcltest suite of the trim procedure and of the testbench arithmetic |
 | `make test` | the test command: netlists, layouts, tcltest suite and `signoff run` on every configuration in signoff/ |
 | `bash .ci/run` | installs what is missing, runs `make test`, prints signoff/pending and the count of passed and failed steps |
