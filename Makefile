@@ -13,7 +13,7 @@ LAYOUTS := ldo_ea ldo_bias
 GDS := $(addprefix build/gds/,$(addsuffix .gds,$(LAYOUTS)))
 PNGS := $(addprefix doc/layout/,$(addsuffix .png,$(LAYOUTS)))
 
-.PHONY: all netlists schematics layout layout-png model sim test test-trim signoff clean curves curves-sim plotvenv
+.PHONY: all netlists schematics layout layout-png model records sim test test-trim signoff clean curves curves-sim plotvenv
 
 all: netlists model
 
@@ -62,6 +62,21 @@ build/model/ldo.osdi: model/ldo.va
 	openvaf $< -o $@
 
 model: build/model/ldo.osdi
+
+# Model records over frequency, load, corner and temperature, into runs/
+RECORDS := build/records
+records_tt := 3.3
+records_slow := 2.7
+records_fast := 3.6
+
+$(RECORDS)/%/done: model netlists layout
+	rm -rf $(RECORDS)/$*
+	signoff sim signoff/ldo.toml model --corner $* --at vdd=$(records_$*) --at iload=1e-4,1e-3,1e-2 \
+		--at temp=-40,125 -j 3 --out $(RECORDS)/$*
+	touch $@
+
+records: $(RECORDS)/tt/done $(RECORDS)/slow/done $(RECORDS)/fast/done
+	$(TCLSH) model/records.tcl runs/model_records.md "make records" $(RECORDS)/tt $(RECORDS)/slow $(RECORDS)/fast
 
 sim: netlists
 	signoff sim signoff/ldo.toml startup --corner tt
