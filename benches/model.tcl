@@ -181,7 +181,7 @@ proc model::blockValues {} {
     foreach name {ea_out_low ea_out_high pass_gate_drive pass_gate_high miller_high
             pass_output_low pass_output_high pass_gate_from_output sense_ratio_low
             sense_low sense_high cout_high ea_input_low ea_input_high fb_impedance_low
-            fb_impedance_high ea_supply_low ea_supply_high fb_supply_high} {
+            fb_impedance_high ea_supply_low ea_supply_high fb_supply_low fb_supply_high} {
         lappend names ${name}_re ${name}_im
     }
     return $names
@@ -228,10 +228,13 @@ proc model::blocksDeck {header netlist top vdd operating} {
         "Vout_m vout_m 0 dc $vout0" \
         "Xmiller_m vg_m vout_m 0 ldo_miller" \
         "" \
-        "* divider and trim multiplexer at code 16, FB open" \
+        "* divider and trim multiplexer at code 16" \
+        "* FB carries the amplifier's input current, because the path resistance" \
+        "* that it flows through moves with VIN at the slow corner" \
         "Vin_d vin_d 0 dc $vdd ac 0" \
         "Vsense_d vsense_d 0 dc $vout0 ac 0" \
         "Ifb_d 0 fb_d dc 0 ac 0" \
+        "Fin_d 0 fb_d Vfb_e 1" \
         "Rt4_d vin_d trim4_d 1k" \
         "Rt3_d 0 trim3_d 1k" \
         "Rt2_d 0 trim2_d 1k" \
@@ -289,7 +292,7 @@ proc model::blocksDeck {header netlist top vdd operating} {
         "alter @Vin_d\[acmag\] = 1" \
         "ac dec 1 $lowFrequency $highFrequency" \
         {*}[complexEchoes [list ea_supply_low "i(vg_e)\[$low\]" ea_supply_high "i(vg_e)\[$high\]" \
-            fb_supply_high "v(fb_d)\[$high\]"]] \
+            fb_supply_low "v(fb_d)\[$low\]" fb_supply_high "v(fb_d)\[$high\]"]] \
         ".endc" \
         ".end"
     return [join $lines \n]
@@ -362,7 +365,19 @@ proc model::parameters {blocks operating load} {
     set rFb [lindex $value(fb_impedance_low) 0]
     set fbAdmittance [complexInverse $value(fb_impedance_high)]
     set fbCapacitance [expr {[lindex $fbAdmittance 1] / $omega}]
-    set fbSupplyCapacitance [expr {[lindex [complexProduct $value(fb_supply_high) $fbAdmittance] 1] / $omega}]
+
+    # Supply into FB: a conductance, and a capacitance from a rail that
+    # follows VIN through one pole, y = g + jwC / (1 + jw tau)
+    set fbSupplyConductance [lindex [complexProduct $value(fb_supply_low) \
+        [complexInverse $value(fb_impedance_low)]] 0]
+    lassign [complexProduct $value(fb_supply_high) $fbAdmittance] supplyReal supplyImaginary
+    lassign [complexInverse [list [expr {$supplyReal - $fbSupplyConductance}] $supplyImaginary]] \
+        railReal railImaginary
+    if {$railImaginary >= 0} {
+        error "the supply reaches FB with no capacitive part ($railImaginary Ohm)"
+    }
+    set fbSupplyCapacitance [expr {-1.0 / ($omega * $railImaginary)}]
+    set tauRail [expr {max($railReal * $fbSupplyCapacitance, 0.0)}]
     set outputCapacitance [expr {-[lindex $value(cout_high) 1] / $omega}]
 
     # Check the signs that the circuit fixes
@@ -404,6 +419,9 @@ proc model::parameters {blocks operating load} {
         r_fb $rFb \
         c_fb [expr {max($fbCapacitance - $cFbSupply, 0.0) + max($inputCapacitance, 0.0)}] \
         c_fb_vin $cFbSupply \
+        tau_rail $tauRail \
+        g_fb_vin $fbSupplyConductance \
+        vin0 $vin0 \
         c_out [expr {$outputCapacitance + $dividerCapacitance}]]
 }
 
@@ -465,7 +483,7 @@ proc model::compare {header netlist top folder vdd load} {
 
     say "macro on transistors at $vdd V and [expr {$load * 1e3}] mA"
     set deck [settle $folder macro [macroDeck $header $netlist $top $vdd $load] \
-        [list "optran 0 0 0 10n 60u 20u"]]
+        [list ".include [file join $::model::root benches optran.inc]"]]
     set macro [simulate $folder macro $deck {vg0 vout0 fb0 vin0 psrr}]
     set operating [dict filter $macro key vg0 vout0 fb0 vin0]
     say "operating point VG [format %.4f [dict get $macro vg0]] V,\

@@ -5,7 +5,7 @@
 module ldo(VIN, GND, VOUT, VREF);
     inout VIN, GND, VOUT, VREF;
     electrical VIN, GND, VOUT, VREF;
-    electrical VG, VZ, FB;
+    electrical VG, VZ, FB, RAIL;
 
     // error amplifier
     parameter real gm_ea = 200e-6 from (0:inf);
@@ -34,6 +34,9 @@ module ldo(VIN, GND, VOUT, VREF);
     parameter real r_fb = 10e3 from (0:inf);
     parameter real c_fb = 0.1e-12 from [0:inf);
     parameter real c_fb_vin = 0.1e-12 from [0:inf);
+    parameter real tau_rail = 1e-6 from [0:inf);
+    parameter real g_fb_vin = 0.0;
+    parameter real vin0 = 3.3;
     parameter real c_out = 100e-12 from [0:inf);
 
     analog begin
@@ -53,10 +56,14 @@ module ldo(VIN, GND, VOUT, VREF);
         I(VG, VOUT) <+ c_gd * ddt(V(VG, VOUT));
         I(VOUT, VIN) <+ c_db * ddt(V(VOUT, VIN));
 
-        // divider seen from FB through the multiplexer, whose gates follow VIN
+        // divider seen from FB through the multiplexer, whose gates follow
+        // VIN through its rail, and whose path resistance carries the
+        // amplifier's input current
         I(FB, GND) <+ (V(FB, GND) - beta * V(VOUT, GND)) / r_fb;
         I(FB, GND) <+ c_fb * ddt(V(FB, GND));
-        I(FB, VIN) <+ c_fb_vin * ddt(V(FB, VIN));
+        I(RAIL, GND) <+ V(RAIL, VIN) + tau_rail * ddt(V(RAIL, GND));
+        I(FB, RAIL) <+ c_fb_vin * ddt(V(FB, RAIL));
+        I(FB, GND) <+ -g_fb_vin * (V(VIN, GND) - vin0);
 
         // divider load and output capacitor
         I(VOUT, GND) <+ V(VOUT, GND) / r_div;

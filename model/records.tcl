@@ -131,6 +131,10 @@ proc records::write {folders output command} {
     set lines [list "# Model records" "" \
         "Supply rejection and output impedance of the Verilog-A model (model/ldo.va) from 10 Hz to 100 MHz, with its parameters taken from block runs of the transistors (ldo_ea and ldo_bias extracted, capacitance only) at each setting. The transistor rejection is the whole macro's, from the same run, for comparison. Frequencies are in Hz, rejection in dB and impedance in Ohm." \
         "" "Made by \`$command\`." ""]
+    set sections {}
+    foreach frequency $frequencies {
+        set largest($frequency) 0.0
+    }
     foreach entry $order {
         set folder [lindex $entry 3]
         set s [settings $folder]
@@ -139,7 +143,11 @@ proc records::write {folders output command} {
         set transistor [readCurve [file join $folder transistor_psrr.txt]]
         set impedance [readCurve [file join $folder model_zout.txt]]
         set p [parameters [file join $folder command.log]]
-        lappend lines \
+        foreach frequency $frequencies {
+            set difference [expr {abs([valueAt $model $frequency] - [valueAt $transistor $frequency])}]
+            set largest($frequency) [expr {max($largest($frequency), $difference)}]
+        }
+        lappend sections \
             "## [dict get $s corner], [dict get $s vdd] V, [dict get $s temp] C, [format %g [expr {[dict get $s iload] * 1e3}]] mA" "" \
             [format "gm_ea %.3g uS, Cc %.3g pF, gm_pass %.3g mS, C_out %.3g pF, supply to FB %.3g pF." \
                 [expr {[dict get $p gm_ea] * 1e6}] [expr {[dict get $p cc] * 1e12}] \
@@ -150,6 +158,11 @@ proc records::write {folders output command} {
             [row "PSRR, transistors" $transistor %.1f] \
             [row "output impedance, model" $impedance %.3g] ""
     }
+    set differences [lmap frequency $frequencies {format %.1f $largest($frequency)}]
+    lappend lines "## Agreement" "" \
+        "Largest difference between the model's and the transistors' rejection over the [llength $order] settings below, in dB." "" \
+        $header $rule "| model against transistors | [join $differences { | }] |" "" \
+        {*}$sections
     set channel [open $output w]
     puts -nonewline $channel [join $lines \n]
     close $channel

@@ -69,7 +69,7 @@ test model-1.2 {the pass device's values come back from its block} -body {
 } -result ok
 
 test model-1.3 {Miller network, divider, multiplexer and output capacitor} -body {
-    known [dict get $knownCase parameters] {cc 9e-12 rz 8e3 beta 0.5 r_div 30e3 r_fb 10.5e3 c_fb 0.5e-12 c_fb_vin 0.5e-12} 0.005
+    known [dict get $knownCase parameters] {cc 9e-12 rz 8e3 beta 0.5 r_div 30e3 r_fb 10.5e3 c_fb 0.5e-12 c_fb_vin 0.5e-12 tau_rail 3.1831e-6 g_fb_vin 20e-9} 0.005
 } -result ok
 
 # The divider's own 1 pF and the FB capacitance seen through 15 kOhm add to 100 pF
@@ -80,7 +80,7 @@ test model-1.4 {output capacitance between 101 and 101.5 pF} -body {
 
 test model-1.5 {a linear circuit and its model reject the supply alike} -body {
     set transistor [dict get $knownCase psrr_transistor_db]
-    list [expr {abs($transistor - 25.51) < 0.05}] [expr {[dict get $knownCase psrr_delta_db] < 0.01}]
+    list [expr {abs($transistor - 24.69) < 0.05}] [expr {[dict get $knownCase psrr_delta_db] < 0.01}]
 } -result {1 1}
 
 # A factor of two and a swapped sign
@@ -111,26 +111,32 @@ test model-2.4 {a pass-device reading of the wrong sign stops the extraction} -b
 } -match glob -result {pass-device transconductance reads -0.05*}
 
 # A top-level part that no block carries makes the two disagree, either way
-test model-2.5 {5 pF from VG to ground left out of the model, transistors 4.03 dB worse} -body {
+test model-2.5 {5 pF from VG to ground left out of the model, transistors 3.74 dB worse} -body {
     set top [variant gate top.spice {^Xcout VOUT GND ldo_cout$} "Xcout VOUT GND ldo_cout\nCextra VG GND 5p"]
     set result [compareCase gate {} {} $top]
     set model [dict get $result psrr_model_db]
     set transistor [dict get $result psrr_transistor_db]
-    list [expr {$transistor < $model}] [expr {abs([dict get $result psrr_delta_db] - 4.03) < 0.05}]
+    list [expr {$transistor < $model}] [expr {abs([dict get $result psrr_delta_db] - 3.74) < 0.05}]
 } -result {1 1}
 
-test model-2.6 {2 pF from FB to VIN left out of the model, transistors 5.93 dB better} -body {
+test model-2.6 {2 pF from FB to VIN left out of the model, transistors 5.16 dB better} -body {
     set top [variant feedback top.spice {^Xcout VOUT GND ldo_cout$} "Xcout VOUT GND ldo_cout\nCextra FB VIN 2p"]
     set result [compareCase feedback {} {} $top]
     set model [dict get $result psrr_model_db]
     set transistor [dict get $result psrr_transistor_db]
-    list [expr {$transistor > $model}] [expr {abs([dict get $result psrr_delta_db] - 5.93) < 0.05}]
+    list [expr {$transistor > $model}] [expr {abs([dict get $result psrr_delta_db] - 5.16) < 0.05}]
 } -result {1 1}
 
 test model-2.7 {the supply coupling onto FB moves to its own parameter} -body {
-    set cells [variant coupling cells.spice {^Csupply FB VIN 0.5p$} {Csupply FB VIN 1p}]
+    set cells [variant coupling cells.spice {^Csupply FB rail 0.5p$} {Csupply FB rail 1p}]
     set result [compareCase coupling $cells]
     known [dict get $result parameters] {c_fb_vin 1e-12 c_fb 0.5e-12} 0.005
+} -result ok
+
+test model-2.8 {a supply conductance into FB of the other sign reads negative} -body {
+    set cells [variant sink cells.spice {^Gsupply GND FB VIN GND 20n$} {Gsupply FB GND VIN GND 20n}]
+    set result [compareCase sink $cells]
+    known [dict get $result parameters] {g_fb_vin -20e-9 c_fb_vin 0.5e-12} 0.005
 } -result ok
 
 # Inputs that must fail

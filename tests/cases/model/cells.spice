@@ -72,13 +72,18 @@ R1 tap1 tap16 1
 R0 tap0 tap16 1
 .ends ldo_divider
 
-* 3 kOhm from the mid tap to FB, 0.5 pF from FB to VIN
+* 3 kOhm from the mid tap to FB, 20 nS from VIN into FB, and 0.5 pF from a
+* rail that follows VIN through a pole at 50 kHz
 .subckt ldo_trim_mux VIN GND tap31 tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16
 + tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0
 + TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FB
 Rpath tap16 FB 3k
 Cground FB GND 0.4p
-Csupply FB VIN 0.5p
+Rrail VIN rail_rc 1meg
+Crail rail_rc GND 3.1831p
+Erail rail GND rail_rc GND 1
+Csupply FB rail 0.5p
+Gsupply GND FB VIN GND 20n
 Rt4 TRIM4 GND 1meg
 Rt3 TRIM3 GND 1meg
 Rt2 TRIM2 GND 1meg
