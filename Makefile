@@ -87,7 +87,8 @@ sim: netlists
 CURVES := build/curves
 PLOTVENV := build/plotvenv
 SIGNOFF_SIM := signoff sim signoff/ldo.toml
-CURVE_RUNS := psrr_100u psrr_10m loop_100u loop_10m loadstep_slow loadstep_fast trimrange startup powercycle
+CURVE_RUNS := psrr_100u psrr_10m loop_100u loop_10m loadstep_slow loadstep_fast trimrange startup powercycle \
+	model_100u model_10m
 run_psrr_100u := psrr --corner tt --at iload=1e-4 --at temp=25
 run_psrr_10m := psrr --corner tt --at iload=1e-2 --at temp=25
 run_loop_100u := loop --corner tt --at iload=1e-4 --at temp=25 --at chost=0
@@ -97,6 +98,8 @@ run_loadstep_fast := loadstep --corner fast --at temp=125 --at chost=0
 run_trimrange := trimrange --corner tt
 run_startup := startup --corner tt
 run_powercycle := powercycle --corner tt
+run_model_100u := model --corner tt --at vdd=3.3 --at iload=1e-4 --at temp=25
+run_model_10m := model --corner tt --at vdd=3.3 --at iload=1e-2 --at temp=25
 
 $(PLOTVENV)/installed:
 	python3 -m venv $(PLOTVENV)
@@ -105,7 +108,7 @@ $(PLOTVENV)/installed:
 
 plotvenv: $(PLOTVENV)/installed
 
-$(CURVES)/commit: netlists layout
+$(CURVES)/commit: netlists layout model
 	rm -rf $(CURVES)
 	mkdir -p $(CURVES)
 	echo "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo -dirty)" > $@

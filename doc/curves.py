@@ -309,6 +309,29 @@ def draw_powercycle(curves, output, commit):
     save(figure, [run], commit, output, "powercycle.png", 2)
 
 
+def draw_model(curves, output, commit):
+    runs = [Run(curves, "model_100u"), Run(curves, "model_10m")]
+    figure, (rejection_axes, impedance_axes) = plt.subplots(2, 1, figsize=(6.4, 6.4), sharex=True)
+    for run, label, colour in zip(runs, ["0.1 mA", "10 mA"], ["C0", "C1"]):
+        frequency, (model,) = run.columns("model_psrr.txt", 1)
+        transistor_frequency, (transistor,) = run.columns("transistor_psrr.txt", 1)
+        rejection_axes.semilogx(frequency, model, color=colour, label=f"{label}, model")
+        rejection_axes.semilogx(transistor_frequency, transistor, color=colour, linestyle="--",
+                                label=f"{label}, transistors")
+        frequency, (impedance,) = run.columns("model_zout.txt", 1)
+        impedance_axes.loglog(frequency, impedance, color=colour, label=f"{label}, model")
+
+    rejection_axes.set_ylabel("PSRR (dB)")
+    rejection_axes.set_title("Verilog-A model against the transistors at tt (3.3 V, 25 C)")
+    rejection_axes.grid(True, which="both", alpha=0.3)
+    rejection_axes.legend(fontsize=8)
+    impedance_axes.set_xlabel("Frequency (Hz)")
+    impedance_axes.set_ylabel("Output impedance, model (Ohm)")
+    impedance_axes.grid(True, which="both", alpha=0.3)
+    impedance_axes.legend(fontsize=8)
+    save(figure, runs, commit, output, "model.png", 3)
+
+
 def main():
     if len(sys.argv) != 3:
         print("usage: curves.py CURVES_DIR PNG_DIR", file=sys.stderr)
@@ -319,7 +342,8 @@ def main():
     try:
         commit = read_commit(curves)
         output.mkdir(parents=True, exist_ok=True)
-        for draw in (draw_psrr, draw_loop, draw_loadstep, draw_trimrange, draw_startup, draw_powercycle):
+        for draw in (draw_psrr, draw_loop, draw_loadstep, draw_trimrange, draw_startup, draw_powercycle,
+                     draw_model):
             draw(curves, output, commit)
     except CurveError as error:
         print(f"curves: {error}", file=sys.stderr)

@@ -2,7 +2,7 @@
 
 LieTrimLdo is a linear regulator hard macro for IHP SG13G2. It holds a 1.2 V core rail at 0.1 to 10 mA from a 2.7 to 3.6 V input, from -40 to 125 C, with 100 pF of on-chip cap_cmim as its only output capacitor. A 5-bit code on pins selects a tap of the feedback divider, so a tester can trim the output to 1.2 V, and the trim procedure that the tester runs ships with the macro as a Tcl package.
 
-Every block is designed at transistor level on the PDK's sg13_hv devices. The error amplifier and its bias network are drawn in Magic and simulated extracted in every row. The other blocks stay schematics with estimated wire loads.
+Every block is designed at transistor level on the PDK's sg13_hv devices. The error amplifier and its bias network are drawn in Magic and simulated extracted in every row. The other blocks stay schematics with estimated wire loads. The user guide, with the results, the trim procedure and the curves, is the datasheet in doc/datasheet.md.
 
 ## Block diagram
 
@@ -27,7 +27,7 @@ Every block is designed at transistor level on the PDK's sg13_hv devices. The er
 | ldo_divider | xschem, generated | rppd string of 30 kOhm (40 uA at 1.2 V) with 32 taps, typed out by xschem/ldo_divider.tcl |
 | ldo_trim_mux | xschem, generated | 5-level NMOS switch tree, input stages and inverters on an internal rail, pin pulls, typed out by xschem/ldo_trim_mux.tcl |
 | ldo_cout | xschem, generated | 16 cap_cmim units of 6.25 pF, typed out by xschem/ldo_cout.tcl |
-| ldo | SPICE | spice/ldo.spice: the leaves, Cc of 9 pF (two cap_cmim units) and Rz of 8 kOhm from VG to VOUT |
+| ldo | SPICE | spice/ldo.spice: the leaves, and ldo_miller with Cc of 9 pF (two cap_cmim units) and Rz of 8 kOhm from VG to VOUT |
 
 ## Layout
 
@@ -107,6 +107,12 @@ The whole CI run took 19.6 minutes wall and 151 CPU minutes on 8 cores. The tabl
 | psrr | 6 | 28 | 2.8 |
 | trimpins, gates, iq, dropout | 8 | 22 | 2.9 |
 
+## Behavioural model
+
+model/ldo.va is a small-signal Verilog-A model of the loop, compiled by `make model` with OpenVAF into build/model/ldo.osdi. The model testbench benches/model.tcl is a command testbench of signoff/ldo.toml. At the corner, supply and temperature of its run it finds the whole macro's operating point at 10 mA, holds each block at that point in a block testbench (the amplifier with its bias and hold, the pass device, the Miller network, the divider with the trim multiplexer, the output capacitor) and turns their admittances into the model's parameters. It then prints psrr_model_db, psrr_transistor_db and psrr_delta_db at 100 kHz, and row model_psrr holds the difference to 3 dB. Both operating points are found once and kept as nodesets for the AC runs. tests/model.test checks the extraction on linear blocks with known values in tests/cases/model.
+
+`make records` runs the model testbench at 0.1, 1 and 10 mA, at -40 and 125 C and at each corner, and writes runs/model_records.md with the model's PSRR and output impedance from 10 Hz to 100 MHz beside the transistors' PSRR.
+
 ## Curves
 
 The pictures in doc/curves are drawn by `make -j 3 curves`. The target runs the testbenches below with `signoff sim`, one core each, into folders under build/curves, and doc/curves.py then draws each picture from the small text files that the testbenches write into their run folders. The script runs in build/plotvenv, which the target creates with matplotlib from PyPI. Below each picture are the commands of its runs, the netlist (transistors, with ldo_ea and ldo_bias extracted, capacitance only) and the commit of the tree, marked -dirty if the tree had changes. CI does not redraw the pictures, so you commit them after a run.
@@ -119,6 +125,7 @@ The pictures in doc/curves are drawn by `make -j 3 curves`. The target runs the 
 | doc/curves/trimrange.png | trimrange | tt | VOUT at 1 mA against the trim code |
 | doc/curves/startup.png | startup | tt | VIN and VOUT of the power-up with supply, reference and bias ramped together in 10 us |
 | doc/curves/powercycle.png | powercycle | tt | VIN and VOUT through the 100 us and the 1 ms power cycles |
+| doc/curves/model.png | model | tt, 0.1 and 10 mA | PSRR of the Verilog-A model beside the transistors', and the model's output impedance |
 
 The load step is drawn at the corners of the worst undershoot (slow, 125 C) and the worst peak (fast) in the results table. Row loadstep_peak is judged at each corner's own temperature only, and at slow and 125 C the peak reaches 1.348 V.
 
@@ -131,15 +138,17 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), xschem, ngspic
 | `make netlists` | builds the leaf netlists in build/netlist from the xschem schematics |
 | `make layout` | draws ldo_ea and ldo_bias with Magic into build/gds |
 | `make layout-png` | redraws the layout pictures in doc/layout from build/gds |
+| `make model` | compiles model/ldo.va with OpenVAF into build/model/ldo.osdi |
+| `make records` | runs the model testbench over load, corner and temperature and writes runs/model_records.md |
 | `make sim` | powers the macro up at the typical corner and prints the start-up figures |
 | `make -j 3 curves` | runs the testbenches of the curves and redraws the pictures in doc/curves |
 | `make test-trim` | runs the tcltest suite of the trim procedure and of the testbench arithmetic |
-| `make test` | the test command: netlists, layouts, tcltest suite and `signoff run` on every configuration in signoff/ |
+| `make test` | the test command: netlists, layouts, the model, the tcltest suite and `signoff run` on every configuration in signoff/ |
 | `bash .ci/run` | installs what is missing, runs `make test`, prints signoff/pending and the count of passed and failed steps |
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/ldo.toml | models | every row of the specification and the project's own rows on the whole macro, with ldo_ea and ldo_bias extracted, and the planted circuit fault |
+| signoff/ldo.toml | models | every row of the specification and the project's own rows on the whole macro, with ldo_ea and ldo_bias extracted, the model against the transistors, and the two planted circuit faults |
 | signoff/ldo_ea.toml | analog | DRC, LVS and extraction of ldo_ea and ldo_bias, the amplifier's DC gain (at least 60 dB) loaded by the pass device and the Miller network, the substrate-tie distance and wide-metal spacing of ldo_ea, and the planted layout fault |
 | signoff/ldo_bias.toml | analog | DRC, LVS and extraction of ldo_bias and ldo_ea, the least headroom of the sinks and loads that vcn and vcp bias through a step of the amplifier's branch currents, and the substrate-tie distance and wide-metal spacing of ldo_bias |
 

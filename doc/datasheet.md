@@ -1,0 +1,124 @@
+# LieTrimLdo datasheet
+
+LieTrimLdo is a linear regulator hard macro for IHP SG13G2. It supplies a 1.2 V core rail with 0.1 to 10 mA from a 2.7 to 3.6 V input at -40 to 125 C. The output capacitor is 100 pF of cap_cmim inside the macro, so your chip needs no external capacitor on the rail. A 5-bit trim code on pins sets the output to 1.2 V within ±1.5% once a tester has found the code for the die.
+
+## Design
+
+A common-source sg13_hv PMOS of 1200 um by 0.5 um passes the load current from VIN to VOUT. A folded-cascode error amplifier with a PMOS input pair compares the divided output on FB with the 0.6 V reference and drives the pass device's gate (VG). A Miller capacitor of 9 pF in series with 8 kOhm from VG to VOUT sets the loop's crossover near 3 MHz. The feedback divider is a 30 kOhm rppd string whose 32 taps near its midpoint are selected by a 5-level NMOS switch tree, so each code moves the output by about 0.44%.
+
+The bias network takes the host's 5 uA and builds wide-swing cascode mirrors with their own cascode bias generators. Small clamp capacitors on the cascode source nodes keep every mirror in saturation through a full load step. The mirrors are sized by Pelgrom area, so their current mismatch stays within what the trim takes up. A start-up hold keeps VG at VIN and the amplifier's NMOS cascodes off until IBIAS flows and VIN is high enough for the trim switches to pass FB.
+
+Every device is sg13_hv. The error amplifier and its bias (ldo_ea, ldo_bias) are drawn in Magic and are simulated extracted in every result below. The pass device, divider, trim multiplexer, hold and output capacitor are schematics with estimated wire loads.
+
+| ldo_ea, 31,883 um² | ldo_bias, 4,347 um² |
+|---|---|
+| ![ldo_ea](layout/ldo_ea.png) | ![ldo_bias](layout/ldo_bias.png) |
+
+## Pins
+
+| Pin | Direction | Level | Use |
+|---|---|---|---|
+| VIN | supply | 2.7 to 3.6 V | input, source and body of the pass device |
+| GND | ground | 0 V | ground and substrate |
+| VOUT | output | 1.2 V | regulated rail, 0.1 to 10 mA |
+| VSENSE | input | 1.2 V | top of the divider. Join it to VOUT at the load |
+| VREF | input | 0.6 V | reference. It drives one MOS gate, so no DC current flows |
+| IBIAS | input | about 0.8 V | sinks the 5 uA bias current |
+| TRIM4 to TRIM0 | inputs | 0 or VIN | static trim code, referred to VIN. Open pins read 16 |
+
+Drive the trim pins from your input-supply domain (a fuse bank or a test register), so the code is valid while VIN rises. TRIM4 has a weak pull-up and TRIM3 to TRIM0 weak pull-downs of about 0.1 uA each.
+
+## Operating conditions
+
+| Parameter | Condition | Value |
+|---|---|---|
+| Input voltage | | 2.7 to 3.6 V |
+| Temperature | | -40 to 125 C |
+| Load current | | 0.1 to 10 mA |
+| Reference | through up to 10 kOhm | 0.6 V |
+| Bias current | into IBIAS | 5 uA |
+| Host capacitance on VOUT | beside the macro's own 100 pF | 30 pF at most |
+| Quiescent current | tt, load excluded | 117 uA |
+
+The loop is compensated for the macro's own 100 pF. With 30 pF of host capacitance the phase margin at 0.1 mA and the undershoot of a 0.1 to 10 mA step still meet their limits (rows phase_margin_host and undershoot_host below). Larger host capacitance lowers the light-load phase margin, so keep decoupling on the rail within 30 pF and place it close to VOUT.
+
+## Results
+
+RESULTS-TABLE
+
+## Trim procedure
+
+The code is found once for each die at 25 C, 3.3 V and a 1 mA load, and then held over supply, temperature and load. A higher code gives a higher output. Code 16 is the untrimmed mid-code, and one code moves the output by at most 0.46%.
+
+1. Power the macro up with VREF, IBIAS and a 1 mA load, and drive all five trim pins from VIN-referred levels.
+2. Search the code with the `ldotrim` package in trim/. It reads VOUT at each code through a command that you supply.
+3. Verify the code that it returns, then burn it into your fuses or register.
+
+```tcl
+lappend auto_path trim
+package require ldotrim
+ldotrim::configure -instrument readVout   ;# sets the code, waits, returns VOUT in volts
+set code [ldotrim::search]                ;# binary search over five bits, then both neighbours
+ldotrim::verify $code                     ;# reads the code again against 1.2 V +/- 0.5%
+```
+
+| Option | Default | Meaning |
+|---|---|---|
+| -instrument | none | command called with the code, returning one reading in volts |
+| -target | 1.2 | target output in volts |
+| -minimum, -maximum | 0.9, 1.5 | readings outside this range are refused |
+| -tolerance | 0.5 | tester limit of `verify`, in percent of the target |
+
+`search` and `verify` stop with an error coded `LDOTRIM` and a kind (MISSING, GARBLED, RANGE, NOTRISING, LIMIT, INSTRUMENT, USAGE) on a missing or garbled reading, a reading outside the possible range, codes whose outputs do not rise with the code, and a code outside the tester limit. Allow the output to settle after each new code before reading it. The trim testbench waits 4 us after each code and then reads VOUT every microsecond until two readings agree within 10 uV.
+
+## Power-up and power-down
+
+While VIN rises, the start-up hold keeps VG at VIN, so the pass device stays off and VOUT stays at 0 V. Below the supply at which the hold takes the gate (about 1.1 V at tt, 1.4 V at slow and 0.5 V at fast), nothing drives VG, and VOUT can rise to a few hundred millivolts (0.16 V at tt, 0.33 V at slow, 0.01 V at fast on a 1 ms ramp) before it returns to 0 V. The hold lets go once IBIAS flows and VIN has passed 1.9 to 2.4 V, depending on the corner, and VOUT then rises under the loop to 1.2 V. Start-up waits for VREF and IBIAS, in either order.
+
+When VIN falls, the hold takes the gate again and VOUT falls with the load. Over the 100 us and 1 ms power cycles of the powercycle testbench, VOUT never exceeds 1.32 V.
+
+These levels come from scratch runs of the 1 ms cycle on the schematic. The peaks come from the rows startup_peak and powercycle_peak below, with the core extracted.
+
+## Gate rating at 3.6 V
+
+The PDK gives sg13_hv devices a 3.3 V gate rating (PMOS at L of 0.5 um or more, NMOS at 0.6 um or more) and states no rating above 3.3 V. With the macro running at 3.6 V and 1 mA, no gate-source or gate-drain voltage in the macro exceeds the value of row gate_stress below, and no multiplexer gate exceeds that of row trim_gate_stress. The trim inverters run from an internal rail about 0.7 V below VIN for this reason.
+
+While the hold is asserted, the pass device is off with its gate at VIN and its drain at 0 V. If VIN stands at 3.6 V with IBIAS absent, that puts 3.41 to 3.60 V across the gate of the pass device and of 13 other devices (a scratch run of the gates testbench at the fast corner with the core extracted). Apply IBIAS with VIN, or keep VIN at 3.3 V or below until IBIAS is present.
+
+## Behavioural model
+
+model/ldo.va is a small-signal Verilog-A model of the loop for system simulation. `make model` compiles it with OpenVAF into build/model/ldo.osdi, which you load with `pre_osdi` in ngspice. It has the ports VIN, GND, VOUT and VREF and models:
+
+- the amplifier as gm_ea into r_ea, whose far end follows VIN by a_vin, with its output capacitance to ground and to VIN,
+- the Miller capacitor cc with its series resistor rz,
+- the pass device as gm_pass and gds_pass about its operating point, with C_gs, C_gd and its drain capacitance to VIN,
+- the divider ratio beta and its resistance r_div, the source resistance r_fb and capacitance c_fb at FB, and c_out,
+- the supply into FB through the trim multiplexer, as a conductance g_fb_vin and a capacitance c_fb_vin from a rail that follows VIN with the time constant tau_rail.
+
+The model testbench (benches/model.tcl) takes every parameter from block runs of the transistors at the corner, supply and temperature of its run, with the core extracted, and compares the model's PSRR at 100 kHz and 10 mA with the whole macro's. Row model_psrr below holds the difference to 3 dB over the input and temperature ranges at every corner.
+
+runs/model_records.md gives the model's PSRR and output impedance from 10 Hz to 100 MHz at 0.1, 1 and 10 mA, at each corner and at -40 and 125 C, beside the transistors' PSRR from the same runs (`make records`). The model has no internal poles of the amplifier, so above a few MHz it departs from the transistors.
+
+Over the 18 settings of those records, the model's PSRR lies within 0.7 dB of the transistors' from 10 Hz to 1 MHz, within 6.2 dB at 10 MHz and within 1.6 dB at 100 MHz.
+
+## Curves
+
+Every picture names the `signoff sim` runs that made it and the commit that was simulated. They are drawn by `make -j 3 curves` (doc/curves.py). All of them come from the transistors with the core extracted, except model.png, whose solid lines come from the model.
+
+![Supply rejection](curves/psrr.png)
+
+![Loop gain](curves/loop.png)
+
+![Load step](curves/loadstep.png)
+
+![Trim transfer](curves/trimrange.png)
+
+![Start-up](curves/startup.png)
+
+![Power cycles](curves/powercycle.png)
+
+![Model against transistors](curves/model.png)
+
+## What the macro does not contain
+
+The macro has no clocked logic, so it has no digital view and no place-and-route flow. The reference, the bias current source and any fuses or registers that hold the trim code are the host's. The macro has no output current limit, thermal shutdown or power-good output.
