@@ -69,14 +69,19 @@ records_tt := 3.3
 records_slow := 2.7
 records_fast := 3.6
 
-$(RECORDS)/%/done: model netlists layout
+$(RECORDS)/commit: model netlists layout
+	mkdir -p $(RECORDS)
+	echo "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo -dirty)" > $@
+
+$(RECORDS)/%/done: $(RECORDS)/commit
 	rm -rf $(RECORDS)/$*
 	signoff sim signoff/ldo.toml model --corner $* --at vdd=$(records_$*) --at iload=1e-4,1e-3,1e-2 \
 		--at temp=-40,125 -j 3 --out $(RECORDS)/$*
 	touch $@
 
 records: $(RECORDS)/tt/done $(RECORDS)/slow/done $(RECORDS)/fast/done
-	$(TCLSH) model/records.tcl runs/model_records.md "make records" $(RECORDS)/tt $(RECORDS)/slow $(RECORDS)/fast
+	$(TCLSH) model/records.tcl runs/model_records.md "make records, commit $$(cat $(RECORDS)/commit)" \
+		$(RECORDS)/tt $(RECORDS)/slow $(RECORDS)/fast
 
 sim: netlists
 	signoff sim signoff/ldo.toml startup --corner tt
