@@ -115,7 +115,7 @@ The plan of the regulator was reviewed before design work by reviewers who had n
    * - D4
      - CI time grows past its aim with the drawn core, the analog configurations and the faults.
      - cost
-     - The mirrors testbench runs 45 us and the loadstep testbench 60 us instead of 100 us, and the faults aim at short testbenches (the dropout operating point and the layout's LVS). The time of the CI run is given in the README.
+     - The mirrors testbench runs 45 us and the loadstep testbench 60 us instead of 100 us, the operating-point ramp settles for 20 us after the supply is up instead of 40 us, the model testbench finds each operating point once and keeps it as nodesets for its AC runs, and the faults aim at short testbenches (the dropout operating point, the 100 kHz rejection and the layout's LVS). The time of the CI run is given in the README.
      - the CI run that the README's results table names
    * - D5
      - A block's analog configuration cannot judge it alone when its testbench needs other blocks.

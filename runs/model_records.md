@@ -2,7 +2,7 @@
 
 Supply rejection and output impedance of the Verilog-A model (model/ldo.va) from 10 Hz to 100 MHz, with its parameters taken from block runs of the transistors (ldo_ea and ldo_bias extracted, capacitance only) at each setting. The transistor rejection is the whole macro's, from the same run, for comparison. Frequencies are in Hz, rejection in dB and impedance in Ohm.
 
-Made by make records, commit 200098c-dirty.
+Made by make records, commit af24d17.
 
 ## Agreement
 
