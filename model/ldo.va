@@ -61,6 +61,8 @@ module ldo(VIN, GND, VOUT, VREF);
         // amplifier's input current
         I(FB, GND) <+ (V(FB, GND) - beta * V(VOUT, GND)) / r_fb;
         I(FB, GND) <+ c_fb * ddt(V(FB, GND));
+        // The rail is a 1 Ohm branch with tau_rail farads, so it follows VIN
+        // with one pole and the coupling capacitance cannot load it.
         I(RAIL, GND) <+ V(RAIL, VIN) + tau_rail * ddt(V(RAIL, GND));
         I(FB, RAIL) <+ c_fb_vin * ddt(V(FB, RAIL));
         I(FB, GND) <+ -g_fb_vin * (V(VIN, GND) - vin0);
