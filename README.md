@@ -59,7 +59,7 @@ Below the supply at which the hold takes the gate (about 1.09 V at tt, 1.39 V at
 
 ## Results
 
-The table below is build/signoff/ldo/spec/table.md as `signoff run signoff/ldo.toml` wrote it in `bash .ci/run` on a clean clone of commit 8500e8d (2026-12-25), which ended SIGNOFF OPEN: every row is met except the two listed in signoff/pending. In every row ldo_ea and ldo_bias are their extracted layouts (capacitance only), and the other blocks are schematics with estimated wire loads. Because some cells are schematics, signoff words each status as "on the schematic". The Verilog-A model is not built yet. "Where" names the corner (tt: 3.3 V, 25 C; slow: ss, 2.7 V, -40 C, wcs resistors and capacitors; fast: ff, 3.6 V, 125 C, bcs) and the settings that gave the worst figure; "sample" marks a mismatch sample.
+The table below is build/signoff/ldo/spec/table.md as `signoff run signoff/ldo.toml` wrote it in `bash .ci/run` on a clean clone of commit 816fa87 (2026-12-25), which ended SIGNOFF OPEN: every row is met except loadstep_peak, which is listed in signoff/pending and marked out of reach. In every row ldo_ea and ldo_bias are their extracted layouts (capacitance only), and the other blocks are schematics with estimated wire loads. Because some cells are schematics, signoff words each status as "on the schematic". The model row compares the Verilog-A model, with its parameters taken from block runs of the same netlist, against the whole macro on transistors. "Where" names the corner (tt: 3.3 V, 25 C; slow: ss, 2.7 V, -40 C, wcs resistors and capacitors; fast: ff, 3.6 V, 125 C, bcs) and the settings that gave the worst figure; "sample" marks a mismatch sample.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -69,18 +69,18 @@ The table below is build/signoff/ldo/spec/table.md as `signoff run signoff/ldo.t
 | Trim range below the untrimmed output | at least 5 | 6.0545 | % | slow | 6.0545 | 6.0583 | met on the schematic |
 | Trim range above the untrimmed output | at least 5 | 6.4469 | % | tt | 6.4469 | 6.4525 | met on the schematic |
 | Largest output step between adjacent trim codes | at most 0.5 | 0.45966 | % | fast | 0.45743 | 0.45966 | met on the schematic |
-| PSRR at 1 kHz and 10 mA | at least 45 | 62.567 | dB | fast temp=125 | 62.567 | 73.205 | met on the schematic |
-| PSRR at 100 kHz and 10 mA | at least 20 | 25.156 | dB | slow temp=125 | 25.156 | 33.557 | met on the schematic |
-| Undershoot for a 0.1 to 10 mA load step with 1 us edges | at most 150 | 141.5 | mV | slow temp=125 | 78.524 | 141.5 | met on the schematic |
-| Loop phase margin at 0.1 and 10 mA | at least 45 | 59.501 | deg | slow iload=0.0001 temp=-40 | 59.501 | 110.38 | met on the schematic |
+| PSRR at 1 kHz and 10 mA | at least 45 | 62.601 | dB | fast temp=125 | 62.601 | 73.27 | met on the schematic |
+| PSRR at 100 kHz and 10 mA | at least 20 | 25.159 | dB | slow temp=125 | 25.159 | 33.556 | met on the schematic |
+| Undershoot for a 0.1 to 10 mA load step with 1 us edges | at most 150 | 141.5 | mV | slow temp=125 | 78.527 | 141.5 | met on the schematic |
+| Loop phase margin at 0.1 and 10 mA | at least 45 | 59.504 | deg | slow iload=0.0001 temp=-40 | 59.504 | 110.38 | met on the schematic |
 | Pass-device dropout at 10 mA, 2.7 V at its source, gate at 0.4 V | at most 300 | 69.583 | mV | slow | 69.583 | 69.583 | met on the schematic |
 | Input current less the load current | at most 120 | 117.29 | uA | tt | 117.27 | 117.29 | met on the schematic |
 | Untrimmed output after power-up at the design centre | at least 1.182, at most 1.218 | 1.1994 | V | tt | 1.1994 | 1.1994 | met on the schematic |
 | Untrimmed output after power-up lies inside the trim range | at least 1.14, at most 1.26 | 1.1992 | V | slow | 1.1992 | 1.1994 | met on the schematic |
-| Model against transistors, PSRR at 100 kHz and 10 mA | at most 3 |  | dB |  |  |  | not measured |
+| Model against transistors, PSRR at 100 kHz and 10 mA | at most 3 | 0.023 | dB | fast temp=-40 vdd=3.6 | 0.0176 | 0.023 | met on the schematic |
 | Peak of VOUT during power-up | at most 1.32 | 1.2337 | V | slow | 1.1994 | 1.2337 | met on the schematic |
 | Peak of VOUT after the falling load edge | at most 1.32 | 1.3292 | V | fast | 1.2854 | 1.3292 | missed on the schematic |
-| Least saturation headroom of any mirror device through the load step | at least 0 | 11.991 | mV | fast sample 3 | 11.991 | 39.556 | met on the schematic |
+| Least saturation headroom of any mirror device through the load step | at least 0 | 11.991 | mV | fast sample 3 | 11.991 | 39.557 | met on the schematic |
 | Peak of VOUT while the supply rises and falls in 100 us and in 1 ms with the reference and bias present | at most 1.32 | 1.2321 | V | slow | 1.217 | 1.2321 | met on the schematic |
 | Untrimmed output once the supply is up after each ramp | at least 1.14, at most 1.26 | 1.1992 | V | slow | 1.1992 | 1.1994 | met on the schematic |
 | Code read from open trim pins, at power-up and after the tester lets go | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
@@ -88,24 +88,25 @@ The table below is build/signoff/ldo/spec/table.md as `signoff run signoff/ldo.t
 | Resistance from the selected tap to FB at the corner supply | at most 3 | 2.3018 | kOhm | slow | 0.98079 | 2.3018 | met on the schematic |
 | Largest gate voltage of any multiplexer device once the supply is up | at most 3.3 | 3.1778 | V | fast | 2.0031 | 3.1778 | met on the schematic |
 | Largest gate-source or gate-drain voltage of any device in the macro, settled at 1 mA | at most 3.3 | 3.1405 | V | fast | 1.967 | 3.1405 | met on the schematic |
-| Loop phase margin at 0.1 mA with the largest host capacitance allowed on VOUT | at least 45 | 57.41 | deg | fast chost=30p iload=0.0001 temp=-40 | 57.41 | 69.562 | met on the schematic |
-| Undershoot for the 0.1 to 10 mA load step with the largest host capacitance allowed on VOUT | at most 150 | 141.74 | mV | slow chost=30p temp=125 | 78.053 | 141.74 | met on the schematic |
+| Loop phase margin at 0.1 mA with the largest host capacitance allowed on VOUT | at least 45 | 57.412 | deg | fast chost=30p iload=0.0001 temp=-40 | 57.412 | 69.564 | met on the schematic |
+| Undershoot for the 0.1 to 10 mA load step with the largest host capacitance allowed on VOUT | at most 150 | 141.75 | mV | slow chost=30p temp=125 | 78.056 | 141.75 | met on the schematic |
 
-The same CI run signed off both drawn cells. signoff/ldo_ea.toml and signoff/ldo_bias.toml each ended SIGNOFF PASS with zero DRC errors and an LVS match for both cells. With both cells extracted, the amplifier's DC gain is 67.4 dB at its worst (fast) against the 60 dB the design budgets, and the least headroom of the sinks and loads that ldo_bias biases, through a step of the amplifier's branch currents, is 22.6 mV (fast, at least 0 mV). Both rows report "met", because every cell of their testbenches is drawn. The planted layout fault (the input pair's well tied to VIN) was caught by LVS, and the planted circuit fault (the pass device's width typed as 120 um) by the dropout row.
+The same CI run signed off both drawn cells. signoff/ldo_ea.toml and signoff/ldo_bias.toml each ended SIGNOFF PASS with zero DRC errors and an LVS match for both cells. With both cells extracted, the amplifier's DC gain is 67.4 dB at its worst (fast) against the 60 dB the design budgets, and the least headroom of the sinks and loads that ldo_bias biases, through a step of the amplifier's branch currents, is 22.6 mV (fast, at least 0 mV). The largest distance from an N+ area to a substrate tie is 13.1 um in ldo_ea and 6.37 um in ldo_bias (LU.b, at most 20 um), and neither cell breaks a wide-metal spacing rule. The planted layout fault (the input pair's well tied to VIN) was caught by LVS. Of the two planted circuit faults, the pass device's width typed as 120 um was caught by the dropout row, and the Miller units typed at 77.4 um, which double Cc, by the 100 kHz PSRR row. That fault moves the model's PSRR with the transistors': at slow, 2.7 V and 125 C, `signoff sim signoff/ldo.toml model --corner slow --at vdd=2.7 --at temp=125` on a copy of 816fa87 with the patch applied gave 19.26 dB from the model and 19.24 dB from the transistors, where the CI run gave 25.17 dB and 25.16 dB without it.
 
-The whole CI run took 19.6 minutes wall and 151 CPU minutes on 8 cores. The table gives the time of each testbench in that run, from its run folders.
+The whole CI run took 20.2 minutes wall and 151 CPU minutes on 8 cores. The table gives the time of each testbench of signoff/ldo.toml in that run, from its run folders.
 
 | Testbench | Runs | Seconds a run | Minutes in all |
 |---|---|---|---|
-| trim | 108 | 41 | 73.7 |
-| mirrors | 24 | 61 | 24.3 |
-| loadstep | 15 | 71 | 17.7 |
-| loop | 18 | 49 | 14.8 |
-| startup | 3 | 118 | 5.9 |
-| trimrange | 3 | 93 | 4.6 |
-| powercycle | 3 | 61 | 3.1 |
-| psrr | 6 | 28 | 2.8 |
-| trimpins, gates, iq, dropout | 8 | 22 | 2.9 |
+| trim | 108 | 40 | 71.4 |
+| mirrors | 24 | 54 | 21.7 |
+| loadstep | 15 | 64 | 16.0 |
+| loop | 18 | 36 | 10.9 |
+| model | 12 | 48 | 9.7 |
+| startup | 3 | 122 | 6.1 |
+| trimrange | 3 | 83 | 4.2 |
+| powercycle | 3 | 67 | 3.4 |
+| psrr | 6 | 17 | 1.7 |
+| trimpins, gates, iq, dropout | 8 | 22 | 3.0 |
 
 ## Behavioural model
 
@@ -131,7 +132,7 @@ The load step is drawn at the corners of the worst undershoot (slow, 125 C) and 
 
 ## Using the project
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), xschem, ngspice with the PDK's OSDI models, tclsh with tcltest, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), xschem, Magic, ngspice with the PDK's OSDI models, OpenVAF, tclsh with tcltest, a Python with the klayout module (`$PYTHON_EXE`), and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|

@@ -4,7 +4,7 @@ LieTrimLdo is a linear regulator hard macro for IHP SG13G2. It supplies a 1.2 V 
 
 ## Design
 
-A common-source sg13_hv PMOS of 1200 um by 0.5 um passes the load current from VIN to VOUT. A folded-cascode error amplifier with a PMOS input pair compares the divided output on FB with the 0.6 V reference and drives the pass device's gate (VG). A Miller capacitor of 9 pF in series with 8 kOhm from VG to VOUT sets the loop's crossover near 3 MHz. The feedback divider is a 30 kOhm rppd string whose 32 taps near its midpoint are selected by a 5-level NMOS switch tree, so each code moves the output by about 0.44%.
+A common-source sg13_hv PMOS of 1200 um by 0.5 um passes the load current from VIN to VOUT. A folded-cascode error amplifier with a PMOS input pair compares the divided output on FB with the 0.6 V reference and drives the pass device's gate (VG). A Miller capacitor of 9 pF in series with 8 kOhm from VG to VOUT sets the loop's crossover near 3 MHz. The feedback divider is a 30 kOhm rppd string whose 32 taps near its midpoint are selected by a 5-level NMOS switch tree, so each code moves the output by at most 0.46%.
 
 The bias network takes the host's 5 uA and builds wide-swing cascode mirrors with their own cascode bias generators. Small clamp capacitors on the cascode source nodes keep every mirror in saturation through a full load step. The mirrors are sized by Pelgrom area, so their current mismatch stays within what the trim takes up. A start-up hold keeps VG at VIN and the amplifier's NMOS cascodes off until IBIAS flows and VIN is high enough for the trim switches to pass FB.
 
@@ -38,13 +38,45 @@ Drive the trim pins from your input-supply domain (a fuse bank or a test registe
 | Reference | through up to 10 kOhm | 0.6 V |
 | Bias current | into IBIAS | 5 uA |
 | Host capacitance on VOUT | beside the macro's own 100 pF | 30 pF at most |
-| Quiescent current | tt, load excluded | 117 uA |
 
-The loop is compensated for the macro's own 100 pF. With 30 pF of host capacitance the phase margin at 0.1 mA and the undershoot of a 0.1 to 10 mA step still meet their limits (rows phase_margin_host and undershoot_host below). Larger host capacitance lowers the light-load phase margin, so keep decoupling on the rail within 30 pF and place it close to VOUT.
+The loop is compensated for the macro's own 100 pF. With 30 pF of host capacitance the phase margin at 0.1 mA and the undershoot of a 0.1 to 10 mA step still meet their limits (the two host-capacitance rows of the results). Larger host capacitance lowers the light-load phase margin, so keep decoupling on the rail within 30 pF and place it close to VOUT.
 
 ## Results
 
-RESULTS-TABLE
+The figures below come from `signoff run signoff/ldo.toml` in the CI run of commit 816fa87 (a clean clone, `bash .ci/run`, 2026-12-25). In every row the error amplifier and its bias are their extracted layouts (capacitance only), and the other blocks are schematics with estimated wire loads. "Worst" is the worst figure over the corners and the settings that the row names, and "Where" gives the corner (tt: 3.3 V, 25 C; slow: ss, 2.7 V, -40 C, wcs resistors and capacitors; fast: ff, 3.6 V, 125 C, bcs) and the settings that gave it. A row with a sample number ran with 8 fixed-seed mismatch samples.
+
+| Row | Limit | Worst | Unit | Where | Status | From |
+|---|---|---|---|---|---|---|
+| Output after trim at 0.1 and 10 mA over the input and temperature ranges | at least 1.182, at most 1.218 | 1.199 | V | slow temp=125 vdd=3.6 | met | transistors, core extracted |
+| Output after trim with mismatch at 0.1 and 10 mA over the input and temperature ranges | at least 1.182, at most 1.218 | 1.1974 | V | fast temp=125 vdd=3.6 sample 4 | met | transistors, core extracted |
+| Untrimmed output error at 25 C, 3.3 V and 1 mA, with mismatch | at most 3 | 0.2826 | % | slow temp=-40 vdd=2.7 sample 5 | met (stretch) | transistors, core extracted |
+| Trim range below the untrimmed output | at least 5 | 6.0545 | % | slow | met | transistors, core extracted |
+| Trim range above the untrimmed output | at least 5 | 6.4469 | % | tt | met | transistors, core extracted |
+| Largest output step between adjacent trim codes | at most 0.5 | 0.45966 | % | fast | met | transistors, core extracted |
+| PSRR at 1 kHz and 10 mA | at least 45 | 62.601 | dB | fast temp=125 | met | transistors, core extracted |
+| PSRR at 100 kHz and 10 mA | at least 20 | 25.159 | dB | slow temp=125 | met | transistors, core extracted |
+| Undershoot for a 0.1 to 10 mA load step with 1 us edges | at most 150 | 141.5 | mV | slow temp=125 | met | transistors, core extracted |
+| Loop phase margin at 0.1 and 10 mA | at least 45 | 59.504 | deg | slow iload=0.0001 temp=-40 | met | transistors, core extracted |
+| Pass-device dropout at 10 mA, 2.7 V at its source, gate at 0.4 V | at most 300 | 69.583 | mV | slow | met | transistors, core extracted |
+| Input current less the load current | at most 120 | 117.29 | uA | tt | met | transistors, core extracted |
+| Untrimmed output after power-up at the design centre | at least 1.182, at most 1.218 | 1.1994 | V | tt | met | transistors, core extracted |
+| Untrimmed output after power-up lies inside the trim range | at least 1.14, at most 1.26 | 1.1992 | V | slow | met | transistors, core extracted |
+| Model against transistors, PSRR at 100 kHz and 10 mA | at most 3 | 0.023 | dB | fast temp=-40 vdd=3.6 | met | model and transistors, core extracted |
+| Peak of VOUT during power-up | at most 1.32 | 1.2337 | V | slow | met | transistors, core extracted |
+| Peak of VOUT after the falling load edge | at most 1.32 | 1.3292 | V | fast | missed, out of reach | transistors, core extracted |
+| Least saturation headroom of any mirror device through the load step | at least 0 | 11.991 | mV | fast sample 3 | met | transistors, core extracted |
+| Peak of VOUT while the supply rises and falls in 100 us and in 1 ms with the reference and bias present | at most 1.32 | 1.2321 | V | slow | met | transistors, core extracted |
+| Untrimmed output once the supply is up after each ramp | at least 1.14, at most 1.26 | 1.1992 | V | slow | met | transistors, core extracted |
+| Code read from open trim pins, at power-up and after the tester lets go | at least 16, at most 16 | 16 |  | tt | met | transistors, core extracted |
+| Code read after the tester drives the pins and lets go | at least 16, at most 16 | 16 |  | tt | met | transistors, core extracted |
+| Resistance from the selected tap to FB at the corner supply | at most 3 | 2.3018 | kOhm | slow | met | transistors, core extracted |
+| Largest gate voltage of any multiplexer device once the supply is up | at most 3.3 | 3.1778 | V | fast | met | transistors, core extracted |
+| Largest gate-source or gate-drain voltage of any device in the macro, settled at 1 mA | at most 3.3 | 3.1405 | V | fast | met | transistors, core extracted |
+| Loop phase margin at 0.1 mA with the largest host capacitance allowed on VOUT | at least 45 | 57.412 | deg | fast chost=30p iload=0.0001 temp=-40 | met | transistors, core extracted |
+| Undershoot for the 0.1 to 10 mA load step with the largest host capacitance allowed on VOUT | at most 150 | 141.75 | mV | slow chost=30p temp=125 | met | transistors, core extracted |
+
+The output peak after the falling load edge misses its 1.32 V limit at the fast corner, and reaches 1.348 V at slow and 125 C. Three kinds of change were tried (the Miller capacitor, its zero resistor and the pass-device width, in runs/loadstep_peak.md), and each that lowers the peak below 1.32 V costs the cold phase margin or the undershoot, so the row is shown out of reach with its best figure. Circuits on the rail must tolerate this peak for a short time after a fast load release (see the load step curve).
+
 
 ## Trim procedure
 
@@ -77,11 +109,11 @@ While VIN rises, the start-up hold keeps VG at VIN, so the pass device stays off
 
 When VIN falls, the hold takes the gate again and VOUT falls with the load. Over the 100 us and 1 ms power cycles of the powercycle testbench, VOUT never exceeds 1.32 V.
 
-These levels come from scratch runs of the 1 ms cycle on the schematic. The peaks come from the rows startup_peak and powercycle_peak below, with the core extracted.
+These levels come from scratch runs of the 1 ms cycle on the schematic. The peaks during power-up and power cycles in the results come from the transistors with the core extracted.
 
 ## Gate rating at 3.6 V
 
-The PDK gives sg13_hv devices a 3.3 V gate rating (PMOS at L of 0.5 um or more, NMOS at 0.6 um or more) and states no rating above 3.3 V. With the macro running at 3.6 V and 1 mA, no gate-source or gate-drain voltage in the macro exceeds the value of row gate_stress below, and no multiplexer gate exceeds that of row trim_gate_stress. The trim inverters run from an internal rail about 0.7 V below VIN for this reason.
+The PDK gives sg13_hv devices a 3.3 V gate rating (PMOS at L of 0.5 um or more, NMOS at 0.6 um or more) and states no rating above 3.3 V. With the macro running at 3.6 V and 1 mA, no gate-source or gate-drain voltage in the macro and no multiplexer gate exceeds 3.3 V (the two gate-voltage rows of the results). The trim inverters run from an internal rail about 0.7 V below VIN for this reason.
 
 While the hold is asserted, the pass device is off with its gate at VIN and its drain at 0 V. If VIN stands at 3.6 V with IBIAS absent, that puts 3.41 to 3.60 V across the gate of the pass device and of 13 other devices (a scratch run of the gates testbench at the fast corner with the core extracted). Apply IBIAS with VIN, or keep VIN at 3.3 V or below until IBIAS is present.
 
@@ -95,7 +127,7 @@ model/ldo.va is a small-signal Verilog-A model of the loop for system simulation
 - the divider ratio beta and its resistance r_div, the source resistance r_fb and capacitance c_fb at FB, and c_out,
 - the supply into FB through the trim multiplexer, as a conductance g_fb_vin and a capacitance c_fb_vin from a rail that follows VIN with the time constant tau_rail.
 
-The model testbench (benches/model.tcl) takes every parameter from block runs of the transistors at the corner, supply and temperature of its run, with the core extracted, and compares the model's PSRR at 100 kHz and 10 mA with the whole macro's. Row model_psrr below holds the difference to 3 dB over the input and temperature ranges at every corner.
+The model testbench (benches/model.tcl) takes every parameter from block runs of the transistors at the corner, supply and temperature of its run, with the core extracted, and compares the model's PSRR at 100 kHz and 10 mA with the whole macro's. The model row of the results holds the difference to 3 dB over the input and temperature ranges at every corner.
 
 runs/model_records.md gives the model's PSRR and output impedance from 10 Hz to 100 MHz at 0.1, 1 and 10 mA, at each corner and at -40 and 125 C, beside the transistors' PSRR from the same runs (`make records`). The model has no internal poles of the amplifier, so above a few MHz it departs from the transistors.
 
