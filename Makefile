@@ -63,6 +63,9 @@ build/model/ldo.osdi: model/ldo.va
 
 model: build/model/ldo.osdi
 
+# Commit of the tree, marked -dirty when it has changes
+TREE = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo -dirty)
+
 # Model records over frequency, load, corner and temperature, into runs/
 RECORDS := build/records
 records_tt := 3.3
@@ -71,7 +74,7 @@ records_fast := 3.6
 
 $(RECORDS)/commit: model netlists layout
 	mkdir -p $(RECORDS)
-	echo "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo -dirty)" > $@
+	echo "$(TREE)" > $@
 
 $(RECORDS)/%/done: $(RECORDS)/commit
 	rm -rf $(RECORDS)/$*
@@ -116,7 +119,7 @@ plotvenv: $(PLOTVENV)/installed
 $(CURVES)/commit: netlists layout model
 	rm -rf $(CURVES)
 	mkdir -p $(CURVES)
-	echo "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo -dirty)" > $@
+	echo "$(TREE)" > $@
 
 # One core for each run, so make -j 3 stays within three cores
 # signoff sim exits non-zero when a row is missed (loadstep_peak at fast), so

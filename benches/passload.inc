@@ -1,4 +1,4 @@
-* Pass device and output capacitor from the kit's devices
+* Pass device, output capacitor and Miller network from the kit's devices
 * They have the sizes of ldo_pass and ldo_cout, so that a testbench of a drawn
 * cell loads the amplifier with its real next stage while only drawn cells are
 * cells of that testbench. Nodes vin, vg and vout.
@@ -20,7 +20,6 @@ XCout14 vout 0 cap_cmim w=64.5e-6 l=64.5e-6 m=1
 XCout15 vout 0 cap_cmim w=64.5e-6 l=64.5e-6 m=1
 XCout16 vout 0 cap_cmim w=64.5e-6 l=64.5e-6 m=1
 
-* Miller capacitor as two units and its series resistor, as in spice/ldo.spice
-XCc1 vg vz cap_cmim w=54.7e-6 l=54.7e-6 m=1
-XCc2 vg vz cap_cmim w=54.7e-6 l=54.7e-6 m=1
-XRz vz vout 0 rppd w=1e-6 l=30.5e-6 m=1 b=0
+* Miller capacitor and its series resistor, from the top level
+.include ../spice/ldo.spice
+Xmiller vg vout 0 ldo_miller
