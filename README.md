@@ -93,7 +93,7 @@ The table below is build/signoff/ldo/spec/table.md as `signoff run signoff/ldo.t
 
 The same CI run signed off both drawn cells. signoff/ldo_ea.toml and signoff/ldo_bias.toml each ended SIGNOFF PASS with zero DRC errors and an LVS match for both cells. With both cells extracted, the amplifier's DC gain is 67.4 dB at its worst (fast) against the 60 dB the design budgets, and the least headroom of the sinks and loads that ldo_bias biases, through a step of the amplifier's branch currents, is 22.6 mV (fast, at least 0 mV). The largest distance from an N+ area to a substrate tie is 13.1 um in ldo_ea and 6.37 um in ldo_bias (LU.b, at most 20 um), and neither cell breaks a wide-metal spacing rule. The planted layout fault (the input pair's well tied to VIN) was caught by LVS. Of the two planted circuit faults, the pass device's width typed as 120 um was caught by the dropout row, and the Miller units typed at 77.4 um, which double Cc, by the 100 kHz PSRR row. That fault moves the model's PSRR with the transistors': at slow, 2.7 V and 125 C, `signoff sim signoff/ldo.toml model --corner slow --at vdd=2.7 --at temp=125` on a copy of 816fa87 with the patch applied gave 19.26 dB from the model and 19.24 dB from the transistors, where the CI run gave 25.17 dB and 25.16 dB without it.
 
-The whole CI run took 20.2 minutes wall and 151 CPU minutes on 8 cores. The table gives the time of each testbench of signoff/ldo.toml in that run, from its run folders.
+The whole CI run took 20.2 minutes wall and 151 CPU minutes on 8 cores. A later CI run of commit 14164fb, which takes the Miller network of the analog testbenches from ldo_miller, gave the same table and the same verdicts in 21.2 minutes wall and 159 CPU minutes. The table gives the time of each testbench of signoff/ldo.toml in that run, from its run folders.
 
 | Testbench | Runs | Seconds a run | Minutes in all |
 |---|---|---|---|
