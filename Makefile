@@ -15,7 +15,7 @@ PNGS := $(addprefix doc/layout/,$(addsuffix .png,$(LAYOUTS)))
 
 .PHONY: all netlists schematics layout layout-png model records sim test test-trim signoff clean curves curves-sim plotvenv
 
-all: netlists model
+all: netlists layout model
 
 # Generated schematics
 xschem/ldo_divider.sch: xschem/ldo_divider.tcl
@@ -86,7 +86,8 @@ records: $(RECORDS)/tt/done $(RECORDS)/slow/done $(RECORDS)/fast/done
 	$(TCLSH) model/records.tcl runs/model_records.md "make records, commit $$(cat $(RECORDS)/commit)" \
 		$(RECORDS)/tt $(RECORDS)/slow $(RECORDS)/fast
 
-sim: netlists
+# The configuration names the drawn cells' GDS, so the layouts are built too
+sim: netlists layout
 	signoff sim signoff/ldo.toml startup --corner tt
 
 # Datasheet curves
