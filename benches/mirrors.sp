@@ -1,15 +1,16 @@
 * Mirror headroom through the load step
-.param vdd=3.3
+.param vdd=3.3 edge=1u rbase=12k istep=9.9m vstep=0 vedge=100n
 
-Vin vin 0 {vdd}
+* supply, stepped down by vstep and back when it is set
+Vin vin 0 pwl(0 {vdd} 10u {vdd} {10u+vedge} {vdd-vstep} 30u {vdd-vstep} {30u+vedge} {vdd})
 .include pins.inc
 * macro top level over its leaf cells
 .include ../spice/ldo.spice
 
 Xdut vin 0 vout vout vref ibias trim4 trim3 trim2 trim1 trim0 ldo
 * light load as a resistor, so the operating point converges, and the step as a current
-Rload vout 0 12k
-Istep vout 0 pwl(0 0 10u 0 11u 9.9m 30u 9.9m 31u 0)
+Rload vout 0 {rbase}
+Istep vout 0 pwl(0 0 10u 0 {10u+edge} {istep} 30u {istep} {30u+edge} 0)
 
 .save v(vin) v(vout) v(xdut.vg) v(xdut.xea.ts) v(xdut.xea.tail) v(xdut.xea.f1) v(xdut.xea.f2)
 + v(xdut.xea.d1) v(xdut.xea.l1) v(xdut.xea.l2)
