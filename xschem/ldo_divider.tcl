@@ -7,8 +7,6 @@ set unitOhm 240
 set stackUnits 58          ;# 30 kOhm in all, so 40 uA from 1.2 V and a 7.5 kOhm Thevenin at FB
 set parallelUnits 4        ;# 60 Ohm a step, 0.2% of the string
 set segments 32
-set tapWire 3f
-set senseWire 20f
 
 set out {}
 set labelCount 0
@@ -34,12 +32,6 @@ proc resistor {name x y top bottom} {
     emit "C \{sg13g2_pr/rppd.sym\} $x $y 0 0 \{name=$name w=$unitWidth l=$unitLength model=rppd body=GND spiceprefix=X b=0 m=1\}"
     label $x [expr {$y - 30}] $top
     label $x [expr {$y + 30}] $bottom 1
-}
-
-proc wire_load {name x y net value} {
-    emit "C \{sg13g2_pr/cap_cpara.sym\} $x $y 0 0 \{name=$name model=cparasitic C=$value spiceprefix=X\}"
-    label $x [expr {$y - 30}] $net
-    label $x [expr {$y + 30}] GND 1
 }
 
 # Header
@@ -108,14 +100,6 @@ for {set i 1} {$i <= $stackUnits} {incr i} {
     }
     resistor RL$i [expr {$x + ($i - 1) * 80}] $y $node $next
     set node $next
-}
-
-# Wire loads
-set y 1200
-note $x [expr {$y - 80}] "Wire loads: $tapWire per tap run to the mux, $senseWire on the sense line"
-wire_load CW_SENSE $x $y VSENSE $senseWire
-for {set k 0} {$k < $segments} {incr k} {
-    wire_load CW$k [expr {$x + ($k + 1) * 80}] $y tap$k $tapWire
 }
 
 puts -nonewline $out
