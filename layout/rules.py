@@ -215,9 +215,8 @@ def farthest_point(nplus, ties):
     return best, where, evaluated
 
 
-# Measure LU.b of SG13G2 Layout Rules, section 7.2.2
-def latchup(layout, top):
-    dbu = layout.dbu
+# Find the N+ area outside NWell and the contacted substrate ties
+def nplus_and_ties(layout, top):
     activ = flat(layout, top, ACTIV)
 
     # Derive PWell and nSD as SG13G2 Layout Rules, section 4.2, defines them.
@@ -234,7 +233,13 @@ def latchup(layout, top):
     # tie the Activ in pSD inside PWell that carries at least one contact.
     nplus_region = ((in_pwell - nsd_blocked) + (in_pwell & nsd_drawn)).merged()
     tie_region = (in_pwell & psd).merged().interacting(flat(layout, top, CONT))
+    return nplus_region, tie_region
 
+
+# Measure LU.b of SG13G2 Layout Rules, section 7.2.2
+def latchup(layout, top):
+    dbu = layout.dbu
+    nplus_region, tie_region = nplus_and_ties(layout, top)
     if nplus_region.is_empty():
         raise RuleError(f"{top.name} has no N+ Activ outside NWell, so LU.b cannot be measured")
     if tie_region.is_empty():
@@ -314,6 +319,8 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Measure LU.b and the wide-metal spacing rules on a GDS")
     parser.add_argument("gds")
     parser.add_argument("--netlist", help="a SPICE netlist that must define the top cell")
+    parser.add_argument("--no-nplus", action="store_true",
+                        help="the cell is drawn without N+ Activ outside NWell: print its area in place of LU.b")
     arguments = parser.parse_args(argv[1:])
 
     try:
@@ -321,13 +328,25 @@ def main(argv):
         if arguments.netlist:
             check_netlist(arguments.netlist, top.name)
         progress(f"measuring {top.name} in {arguments.gds}")
-        distance = latchup(layout, top)
+
+        # A cell without N+ Activ outside NWell needs no tie, so LU.b has no
+        # distance to give. Its N+ area is printed instead, and a row holds it
+        # to zero.
+        if arguments.no_nplus:
+            nplus_region, _ = nplus_and_ties(layout, top)
+            area = nplus_region.area() * layout.dbu ** 2
+            progress(f"LU.b: {area:.3f} um² of N+ Activ outside NWell")
+        else:
+            distance = latchup(layout, top)
         counts, total = wide_metal(layout, top)
     except RuleError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 1
 
-    print(f"lub_distance_um = {distance:.3f}")
+    if arguments.no_nplus:
+        print(f"nplus_area_um2 = {area:.3f}")
+    else:
+        print(f"lub_distance_um = {distance:.3f}")
     for name, count in counts.items():
         print(f"{name}_violations = {count}")
     print(f"wide_metal_violations = {total}")

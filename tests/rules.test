@@ -173,4 +173,25 @@ test rules-4.2 {a netlist without the top cell} -body {
     failure clean "*has no subcircuit clean*" --netlist $netlist
 } -result {1 {} {} 1}
 
+# Cells drawn without N+ Activ outside NWell
+test rules-5.1 {no N+ area prints an area of zero in place of LU.b} -body {
+    set output [rulesOutput no_nplus --no-nplus]
+    list $rulesFailed [printed $output nplus_area_um2] [printed $output lub_distance_um] \
+        [printed $output wide_metal_violations]
+} -result {0 0.000 {} 0}
+
+test rules-5.2 {an N+ area of 1 um² is printed, not measured against a tie} -body {
+    set output [rulesOutput clean --no-nplus]
+    list $rulesFailed [printed $output nplus_area_um2] [printed $output lub_distance_um]
+} -result {0 1.000 {}}
+
+test rules-5.3 {N+ inside NWell is not counted beside 1 um² outside} -body {
+    set output [rulesOutput nwell --no-nplus]
+    list $rulesFailed [printed $output nplus_area_um2]
+} -result {0 1.000}
+
+test rules-5.4 {a missing file still fails} -body {
+    failure missing "*missing.gds does not exist*" --no-nplus
+} -result {1 {} {} 1}
+
 cleanupTests
