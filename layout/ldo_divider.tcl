@@ -17,8 +17,8 @@ set steps 32
 # 1 um apart. Each channel between rows holds up to eight tap tracks.
 set pitch 3.0
 set row_pitch 8.0
-set stack_row 29
-set tap_row 32
+set stack_per_row 29   ;# each stack in two rows
+set steps_per_row 8    ;# tap steps in four rows
 set head 1.03          ;# head contact row from the unit centre
 set body 1.4           ;# pSD edge from the unit centre
 set track_pitch 0.6
@@ -65,13 +65,14 @@ delete
 # A row lists its units from left to right as top and bottom nets, dummies
 # included. Each dummy takes the net of the end that links to the next row,
 # so it is shorted and sits on a net that is already there.
-proc stack_row {first count direction prefix start_net end_net} {
+proc stack_row {first direction prefix start_net end_net} {
+    global stack_units stack_per_row
     set units {}
-    for {set i 0} {$i < $count} {incr i} {
+    for {set i 0} {$i < $stack_per_row} {incr i} {
         set n [expr {$first + $i}]
         set above [expr {$n == 1 ? $start_net : "$prefix[expr {$n - 1}]"}]
-        set below [expr {$n == 58 ? $end_net : "$prefix$n"}]
-        # Odd units of the serpentine run top to bottom
+        set below [expr {$n == $stack_units ? $end_net : "$prefix$n"}]
+        # Every second unit of the serpentine runs bottom to top
         lappend units [expr {$i % 2 == 0 ? [list $above $below] : [list $below $above]}]
     }
     if {$direction < 0} {
@@ -81,9 +82,9 @@ proc stack_row {first count direction prefix start_net end_net} {
 }
 
 proc tap_row {first direction} {
-    global step_units steps
+    global step_units steps steps_per_row
     set units {}
-    for {set k $first} {$k < $first + 8} {incr k} {
+    for {set k $first} {$k < $first + $steps_per_row} {incr k} {
         set upper tap$k
         set lower [expr {$k == $steps - 1 ? "lower0" : "tap[expr {$k + 1}]"}]
         set pair [expr {$k % 2 == 0 ? [list $upper $lower] : [list $lower $upper]}]
@@ -103,14 +104,14 @@ proc with_dummies {units left right} {
 }
 
 set rows [list \
-    [with_dummies [stack_row 1 29 1 upper VSENSE tap0] VSENSE upper29] \
-    [with_dummies [stack_row 30 29 -1 upper VSENSE tap0] tap0 upper29] \
+    [with_dummies [stack_row 1 1 upper VSENSE tap0] VSENSE upper29] \
+    [with_dummies [stack_row 30 -1 upper VSENSE tap0] tap0 upper29] \
     [with_dummies [tap_row 0 1] tap0 tap8] \
     [with_dummies [tap_row 8 -1] tap16 tap8] \
     [with_dummies [tap_row 16 1] tap16 tap24] \
     [with_dummies [tap_row 24 -1] lower0 tap24] \
-    [with_dummies [stack_row 1 29 1 lower lower0 GND] lower0 lower29] \
-    [with_dummies [stack_row 30 29 -1 lower lower0 GND] GND lower29]]
+    [with_dummies [stack_row 1 1 lower lower0 GND] lower0 lower29] \
+    [with_dummies [stack_row 30 -1 lower lower0 GND] GND lower29]]
 
 # Place the units, centred on x = 0, and join equal heads along each row
 set row_count [llength $rows]
