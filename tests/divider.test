@@ -52,6 +52,11 @@ test divider-1.3 {the last step twice as wide} -body {
     figures [dividerOutput wide_last] {step_pct 0.8522727 1e-6 tap_bottom_v 0.5632 1e-9}
 } -result ok
 
+# Taps out of order rise from one to the next, which counts as a step
+test divider-1.4 {taps 5 and 6 swapped give two double steps and one rising step} -body {
+    figures [dividerOutput swapped] {step_pct 0.7702182 1e-6}
+} -result ok
+
 # Readings that must give no figure
 test divider-2.1 {a missing tap} -body {
     noFigures [dividerOutput missing]

@@ -26,5 +26,7 @@ proc even {} {
 write even "Even steps of 2.4 mV from 0.64 V at tap 0." [even]
 write wide_first "Even steps of 2.4 mV, the first one twice as wide." [lreplace [even] 1 1 0.642400]
 write wide_last "Even steps of 2.4 mV, the last one twice as wide." [lreplace [even] 63 63 0.563200]
+write swapped "Even steps of 2.4 mV with taps 5 and 6 read in swapped order." \
+    [lreplace [even] 11 13 0.625600 6 0.628000]
 write missing "Even steps of 2.4 mV with no reading at tap 7." [lreplace [even] 14 15]
 write garbled "Even steps of 2.4 mV with the decimal point of tap 12 shifted." [lreplace [even] 25 25 6.112000]
