@@ -23,6 +23,7 @@ set head 1.03          ;# head contact row from the unit centre
 set body 1.4           ;# pSD edge from the unit centre
 set track_pitch 0.6
 set track_width 0.3
+set link_width 1.5
 set ring_width 0.5
 set ring_clearance 3.0
 
@@ -138,7 +139,10 @@ for {set r 0} {$r < $row_count} {incr r} {
 
 # Join each dummy's heads and carry its net to the next row
 # The bars run over the dummies on metal2. Rows of unequal length meet
-# through a jog in the channel.
+# through a jog in the channel. The links between rows are 1.5 um wide,
+# because a link between tap rows lies in series with one step, and a narrow
+# bar would add 2 Ohm (3 % of the step) that the extraction, capacitance only,
+# never shows. At 1.5 um it adds 0.5 Ohm.
 proc bar {r i} {
     global row_y unit_x head
     vwire $unit_x($r,$i) [expr {$row_y($r) + $head}] [expr {$row_y($r) - $head}] 0.36
@@ -150,7 +154,7 @@ foreach {r} {0 1 2 3 4 5 6 7} {
 }
 foreach {upper lower end} {0 1 right 2 3 right 3 4 left 4 5 right 6 7 right} {
     set i [expr {$end eq "left" ? 0 : [llength [lindex $rows $upper]] - 1}]
-    vwire $unit_x($upper,$i) $row_y($upper) $row_y($lower) 0.36
+    vwire $unit_x($upper,$i) $row_y($upper) $row_y($lower) $link_width
 }
 foreach {upper lower} {1 2 5 6} {
     set yj [expr {$upper == 1 ? $row_y($upper) - $body - 0.5 : $row_y($lower) + $body + 0.5}]
