@@ -177,7 +177,6 @@ foreach {upper lower} {1 2 5 6} {
 # below the lower half.
 set width_all [expr {[llength [lindex $rows 2]] * $pitch}]
 set left_edge [expr {-$width_all / 2.0 - $ring_clearance - $ring_width - 2.0}]
-set tracked {tap8 tap16 tap24}
 set slots {}
 for {set r 0} {$r < $row_count} {incr r} {
     set units [lindex $rows $r]
