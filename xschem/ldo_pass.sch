@@ -16,12 +16,3 @@ C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VIN}
 T {120 fingers of 10 um. 1200 um puts 1.2 mA in weak inversion, so the
 Miller path alone holds the first 100 ns of a load step. Dropout about
 80 mV at 10 mA, ss, -40 C, gate at 0.4 V. L 0.5 um for the 3.3 V gate rating.} 60 -20 0 0 0.25 0.25 {}
-T {Wire loads} 0 100 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 180 0 0 {name=CW1 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 0 150 0 1 {name=l5 lab=VG}
-C {lab_pin.sym} 0 210 0 1 {name=l6 lab=VIN}
-T {gate strap across the fingers} 20 170 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 300 180 0 0 {name=CW2 model=cparasitic C=150f spiceprefix=X}
-C {lab_pin.sym} 300 150 0 1 {name=l7 lab=VOUT}
-C {lab_pin.sym} 300 210 0 1 {name=l8 lab=VIN}
-T {drain bus beside the source bus} 320 170 0 0 0.25 0.25 {}
