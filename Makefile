@@ -9,7 +9,7 @@ NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))
 TCLSH ?= tclsh
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := ldo_ea ldo_bias
+LAYOUTS := ldo_ea ldo_bias ldo_pass
 GDS := $(addprefix build/gds/,$(addsuffix .gds,$(LAYOUTS)))
 PNGS := $(addprefix doc/layout/,$(addsuffix .png,$(LAYOUTS)))
 
@@ -47,7 +47,14 @@ build/gds/%.gds: layout/%.tcl layout/extblock.py
 	@test -s $@ || { echo "magic wrote no GDS for $*"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
-layout: $(GDS)
+# Netlist of ldo_pass with its fingers merged, which its sign-off simulates
+# signoff extract refuses to run while the merged netlist that it names is
+# missing, so merged= is passed to have Magic's own netlist written first.
+build/extracted/ldo_pass_merged.spice: build/gds/ldo_pass.gds $(NETLIST)/ldo_pass.spice layout/merge_fingers.tcl
+	signoff extract -D merged= signoff/ldo_pass.toml ldo_pass
+	$(TCLSH) layout/merge_fingers.tcl build/extracted/ldo_pass.spice $@
+
+layout: $(GDS) build/extracted/ldo_pass_merged.spice
 
 # Pictures of the layouts, committed under doc/layout
 doc/layout/%.png: build/gds/%.gds layout/png.py

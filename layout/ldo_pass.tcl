@@ -1,0 +1,210 @@
+# ldo_pass layout
+
+# Device, as in xschem/ldo_pass.sch: 120 fingers of 10 um at L 0.5 um,
+# drawn as 4 rows of 30
+set width 10.0
+set length 0.5
+set rows 4
+set fingers 30
+set pitch [expr {$length + 0.38}]     ;# finger pitch of the kit's generator
+
+# Placement in um, the origin at the centre of the lowest row
+set row_pitch 12.0                    ;# 10 um of diffusion, 2 um for the gate bars
+set half_row [expr {($fingers * $pitch + 0.3) / 2.0}]
+set gate_bus_offset 1.2               ;# gate bus centre, outside the diffusion
+set ring_clearance {2.5 2.0}          ;# x and y, diffusion to the inside of the ntap ring
+set tap_width 1.0                     ;# ntap 1 um wide (NBL.a), ptap alike
+set well_margin 0.62
+set ptap_gap 1.0                      ;# NWell to the ptap ring
+set bus_width 6.0                     ;# VIN and VOUT buses beside the array
+
+# Open the top cell
+drc off
+cellname rename (UNNAMED) ldo_pass
+snap internal
+units microns
+
+# Paint one rectangle, corners in um
+proc s {v} {return [format %.3f [expr {round($v * 200) / 200.0}]]}
+proc rect {layer x1 y1 x2 y2} {
+    box values [s $x1]um [s $y1]um [s $x2]um [s $y2]um
+    paint $layer
+}
+
+# Draw a via stack from metal1 to metal3 centred on a point
+proc via13 {x y} {
+    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Place one row of fingers centred on (0, y)
+proc place_row {name y} {
+    global width length fingers
+    box values 0 0 0 0
+    magic::gencell sg13g2::sg13_hv_pmos $name {*}[dict merge [sg13g2::sg13_hv_pmos_defaults] \
+        [list w $width l $length nf $fingers guard 0 doports 0 viagate 0 topc 1 botc 1]]
+    select cell $name
+    set b [box values]
+    move to [s [expr {-([lindex $b 2] - [lindex $b 0]) / 2.0}]]um \
+        [s [expr {$y - ([lindex $b 3] - [lindex $b 1]) / 2.0}]]um
+    select clear
+}
+
+# Draw a tie ring of diffusion with contacts and metal1 over it
+proc ring {diff contact x1 y1 x2 y2} {
+    global tap_width
+    set h [expr {$tap_width / 2.0}]
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $tap_width}] \
+                            $x1 [expr {$y2 - $tap_width}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1 + $tap_width}] $y2 \
+                            [expr {$x2 - $tap_width}] $y1 $x2 $y2] {
+        rect $diff $a $b $c $d
+        rect metal1 $a $b $c $d
+    }
+    set inset [expr {$tap_width + 0.2}]
+    rect $contact [expr {$x1 + $inset}] [expr {$y1 + $h - 0.08}] [expr {$x2 - $inset}] [expr {$y1 + $h + 0.08}]
+    rect $contact [expr {$x1 + $inset}] [expr {$y2 - $h - 0.08}] [expr {$x2 - $inset}] [expr {$y2 - $h + 0.08}]
+    rect $contact [expr {$x1 + $h - 0.08}] [expr {$y1 + $inset}] [expr {$x1 + $h + 0.08}] [expr {$y2 - $inset}]
+    rect $contact [expr {$x2 - $h - 0.08}] [expr {$y1 + $inset}] [expr {$x2 - $h + 0.08}] [expr {$y2 - $inset}]
+}
+
+# Place the rows
+for {set r 0} {$r < $rows} {incr r} {
+    place_row row$r [expr {$r * $row_pitch}]
+}
+set bottom [expr {-$width / 2.0}]
+set top [expr {($rows - 1) * $row_pitch + $width / 2.0}]
+
+# Outline of the rings and buses
+lassign $ring_clearance cx cy
+set nx1 [expr {-$half_row - $cx - $tap_width}]
+set ny1 [expr {$bottom - $cy - $tap_width}]
+set nx2 [expr {$half_row + $cx + $tap_width}]
+set ny2 [expr {$top + $cy + $tap_width}]
+set px1 [expr {$nx1 - $well_margin - $ptap_gap - $tap_width}]
+set py1 [expr {$ny1 - $well_margin - $ptap_gap - $tap_width}]
+set px2 [expr {$nx2 + $well_margin + $ptap_gap + $tap_width}]
+set py2 [expr {$ny2 + $well_margin + $ptap_gap + $tap_width}]
+set vin_x1 [expr {$nx1 + $tap_width - $bus_width}]
+set vout_x2 [expr {$nx2 - $tap_width + $bus_width}]
+
+# Gate bars over each row's gate contacts, top and bottom, joined to a
+# Metal2 gate bus at each end of the rows
+set gate_x [expr {$half_row + $gate_bus_offset}]
+for {set r 0} {$r < $rows} {incr r} {
+    set yc [expr {$r * $row_pitch}]
+    foreach sign {-1 1} {
+        set y1 [expr {$yc + $sign * ($width / 2.0 + 0.14)}]
+        set y2 [expr {$yc + $sign * ($width / 2.0 + 0.54)}]
+        set ym [expr {($y1 + $y2) / 2.0}]
+        rect metal1 [expr {-$gate_x - 0.3}] [expr {min($y1, $y2)}] [expr {$gate_x + 0.3}] [expr {max($y1, $y2)}]
+        foreach x [list [expr {-$gate_x}] $gate_x] {
+            rect via1 [expr {$x - 0.1}] [expr {$ym - 0.1}] [expr {$x + 0.1}] [expr {$ym + 0.1}]
+        }
+    }
+}
+foreach x [list [expr {-$gate_x}] $gate_x] {
+    rect metal2 [expr {$x - 0.3}] [expr {$bottom - 0.8}] [expr {$x + 0.3}] [expr {$top + 0.8}]
+}
+
+# Source and drain straps
+# Every finger's Metal2 strip takes Via2 up to a Metal3 strap across its row,
+# doubled on Metal4, the source strap over the upper half of the row and the
+# drain strap over the lower half. The source straps run left into the VIN
+# bus, the drain straps right into the VOUT bus, each bus Metal3 to TopMetal1.
+#
+# Sheet resistance (SG13G2 Process Specification, section 2.13, target):
+# Metal3 and Metal4 88 mOhm, Metal5 88 mOhm, TopMetal1 18 mOhm.
+# Current density held to half the kit's 105 C limit (section 2.15), because
+# the kit states none for 125 C: Metal3 to Metal5 1 mA/um, TopMetal1 7.5 mA/um,
+# Via2 and Via3 0.2 mA a cut.
+#
+# Row strap, 4.4 um on Metal3 and Metal4 in parallel, 44 mOhm a square:
+#   2.5 mA a row, 2.5 / (2 * 4.4) = 0.28 mA/um on each metal.
+# Bus, 6 um on Metal3, Metal4, Metal5 and TopMetal1 (8.5 mOhm a square
+# together), 53 um tall:
+#   10 mA at the label, 10 / (4 * 6) = 0.42 mA/um if shared alike, and at
+#   most 10 / 6 = 1.7 mA/um were TopMetal1 to carry it all (limit 7.5).
+# Via2 on every finger strip: 7 cuts carry at most 2 * 83 uA.
+#
+# Strap resistance from each label (at the middle of its bus) to the fingers:
+#   bus, label to row 0 or row 3: 18 um / 6 um * 8.5 mOhm = 26 mOhm,
+#   rows 1 and 2: 6 um / 6 um * 8.5 mOhm = 8.5 mOhm
+#   strap, bus edge to the row's first finger: 2.7 um / 4.4 um * 44 mOhm = 27 mOhm
+#   strap along the row to the farthest finger: 26.4 um / 4.4 um * 44 mOhm = 264 mOhm
+#   for the current of a row's 30 fingers spread along it, the strap drops as
+#   much as one third of that carrying the whole row current: 88 mOhm
+# Worst finger (farthest finger of row 0 or 3): 26 + 27 + 264 = 317 mOhm
+# Average over the fingers, current weighted, each side:
+#   (2 * 26 + 2 * 8.5) / 4 + 27 + 88 = 132 mOhm
+# At 10 mA the source and drain straps together drop 2.6 mV.
+set source_y {0.4 4.8}
+set drain_y {-4.8 -0.4}
+set via_y 4.3                           ;# Via2 along the strip, from 0.5 um
+for {set r 0} {$r < $rows} {incr r} {
+    set yc [expr {$r * $row_pitch}]
+    for {set j 0} {$j <= $fingers} {incr j} {
+        set x [expr {-$fingers * $pitch / 2.0 + $j * $pitch}]
+        if {$j % 2 == 0} {
+            rect via2 [expr {$x - 0.1}] [expr {$yc + 0.5}] [expr {$x + 0.1}] [expr {$yc + $via_y}]
+        } else {
+            rect via2 [expr {$x - 0.1}] [expr {$yc - $via_y}] [expr {$x + 0.1}] [expr {$yc - 0.5}]
+        }
+    }
+    lassign $source_y y1 y2
+    foreach layer {metal3 metal4} {
+        rect $layer $vin_x1 [expr {$yc + $y1}] [expr {$half_row + 0.2}] [expr {$yc + $y2}]
+    }
+    rect via3 [expr {-$half_row}] [expr {$yc + $y1 + 0.1}] $half_row [expr {$yc + $y2 - 0.1}]
+    lassign $drain_y y1 y2
+    foreach layer {metal3 metal4} {
+        rect $layer [expr {-$half_row - 0.2}] [expr {$yc + $y1}] $vout_x2 [expr {$yc + $y2}]
+    }
+    rect via3 [expr {-$half_row}] [expr {$yc + $y1 + 0.1}] $half_row [expr {$yc + $y2 - 0.1}]
+}
+
+# Buses, stacked from Metal3 to TopMetal1
+# TopMetal1 encloses TopVia1 by 0.42 um (TV1.d), so the via is drawn inside it.
+foreach {x1 x2} [list $vin_x1 [expr {$vin_x1 + $bus_width}] [expr {$vout_x2 - $bus_width}] $vout_x2] {
+    foreach layer {metal3 metal4 metal5 metal6} {
+        rect $layer $x1 $py1 $x2 $py2
+    }
+    rect via3 [expr {$x1 + 0.1}] [expr {$py1 + 0.1}] [expr {$x2 - 0.1}] [expr {$py2 - 0.1}]
+    rect via4 [expr {$x1 + 0.1}] [expr {$py1 + 0.1}] [expr {$x2 - 0.1}] [expr {$py2 - 0.1}]
+    rect via5 [expr {$x1 + 0.5}] [expr {$py1 + 0.5}] [expr {$x2 - 0.5}] [expr {$py2 - 0.5}]
+}
+
+# Draw the well and its ntap ring, tied up to the VIN bus
+ring hvnsubdiff hvnsubdiffcont $nx1 $ny1 $nx2 $ny2
+rect nwell [expr {$nx1 - $well_margin}] [expr {$ny1 - $well_margin}] \
+    [expr {$nx2 + $well_margin}] [expr {$ny2 + $well_margin}]
+set x [expr {$nx1 + $tap_width / 2.0}]
+for {set y [expr {$ny1 + 2.0}]} {$y < $ny2 - 1.5} {set y [expr {$y + 4.0}]} {
+    via13 $x $y
+}
+
+# Draw the substrate ring outside the well
+ring hvpsubdiff hvpsubdiffcont $px1 $py1 $px2 $py2
+
+# Label the ports, VIN and VOUT at the middle of their buses
+set middle [expr {($bottom + $top) / 2.0}]
+foreach {net x layer} [list VIN [expr {$vin_x1 + $bus_width / 2.0}] metal6 \
+                            VOUT [expr {$vout_x2 - $bus_width / 2.0}] metal6 \
+                            VG [expr {-$gate_x}] metal2] {
+    box values [s [expr {$x - 0.2}]]um [s [expr {$middle - 0.2}]]um [s [expr {$x + 0.2}]]um [s [expr {$middle + 0.2}]]um
+    label $net c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Write the GDS
+select top cell
+set out [expr {[info exists env(GDS)] ? $env(GDS) : "build/gds/ldo_pass.gds"}]
+file mkdir [file dirname $out]
+gds write $out
+puts "ldo_pass: wrote $out"
+quit -noprompt

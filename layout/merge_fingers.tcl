@@ -1,0 +1,205 @@
+# Finger merge of an extracted netlist
+#
+# usage: tclsh layout/merge_fingers.tcl INPUT OUTPUT
+#
+# Fingers of one MOS model with the same l, the same w, the same gate and body
+# and the same pair of drain and source nets become one device with ng fingers
+# and the summed w, as, ad, ps and pd. The kit's MOS subcircuits take w as the
+# total width and as, ad, ps, pd as totals when as is given. A finger listed
+# with drain and source the other way round has its as and ad, ps and pd
+# exchanged before they are added. Every other line is written unchanged.
+
+namespace eval merge {
+    variable scale {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    variable summed {w as ad ps pd}
+}
+
+proc merge::fail {message} {
+    return -code error -errorcode MERGE "merge: $message"
+}
+
+# Read a SPICE number with an optional scale suffix, or fail
+proc merge::number {text where} {
+    variable scale
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} \
+            $text -> mantissa suffix]} {
+        fail "$where: '$text' is not a number"
+    }
+    set value [expr {double($mantissa)}]
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scale [string tolower $suffix]]}]
+    }
+    return $value
+}
+
+proc merge::micro {value} {return "[format %.6g [expr {$value * 1e6}]]u"}
+proc merge::pico {value} {return "[format %.6g [expr {$value * 1e12}]]p"}
+
+# Split an instance line into name, nets, model and an ordered parameter dict
+proc merge::instance {line where} {
+    set words [regexp -all -inline {\S+} $line]
+    set first [lsearch -regexp $words {=}]
+    if {$first < 0} {set first [llength $words]}
+    if {$first < 3} {fail "$where: no nets and model in '$line'"}
+    set parameters [dict create]
+    foreach word [lrange $words $first end] {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $word -> key value]} {
+            fail "$where: cannot read parameter '$word'"
+        }
+        dict set parameters [string tolower $key] $value
+    }
+    return [list [lindex $words 0] [lrange $words 1 $first-2] [lindex $words $first-1] $parameters]
+}
+
+# Check a capacitor or resistor line: name, two nets, a value
+proc merge::twoterminal {line where} {
+    set words [regexp -all -inline {\S+} $line]
+    if {[llength $words] < 4} {fail "$where: cannot read '$line'"}
+    number [lindex $words 3] $where
+}
+
+# Exchange the drain and source sides of a finger's junctions
+proc merge::exchange {values} {
+    return [dict replace $values as [dict get $values ad] ad [dict get $values as] \
+        ps [dict get $values pd] pd [dict get $values ps]]
+}
+
+# Read the lines of a netlist, continuation lines joined
+proc merge::read_netlist {path} {
+    if {![file exists $path]} {fail "$path does not exist"}
+    if {[catch {open $path r} channel]} {fail "$path cannot be read"}
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {fail "$path is empty"}
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# Merge the fingers of the lines of one netlist, returning the new lines
+proc merge::fingers {lines path} {
+    variable summed
+    set output {}
+    set groups [dict create]
+    set opened 0
+    set closed 0
+    set devices 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set where "$path line $number"
+        set trimmed [string trim $line]
+        set letter [string tolower [string index $trimmed 0]]
+
+        # Keep blank lines, comments and dot commands
+        if {$trimmed eq "" || $letter eq "*"} {
+            lappend output $line
+            continue
+        }
+        if {$letter eq "."} {
+            if {[regexp -nocase {^\.subckt\s+\S+} $trimmed]} {incr opened}
+            if {[regexp -nocase {^\.ends\M} $trimmed]} {incr closed}
+            lappend output $line
+            continue
+        }
+        if {$opened != $closed + 1} {fail "$where: '$trimmed' lies outside a subcircuit"}
+
+        # Check capacitors and resistors, keep them
+        if {$letter in {c r}} {
+            twoterminal $trimmed $where
+            lappend output $line
+            continue
+        }
+        if {$letter ni {x m}} {fail "$where: cannot read device '$trimmed'"}
+
+        # Read a MOS finger; other instances are kept
+        lassign [instance $trimmed $where] name nets model parameters
+        if {![regexp -nocase {mos} $model]} {
+            lappend output $line
+            continue
+        }
+        if {[llength $nets] != 4} {fail "$where: MOS $name has [llength $nets] nets, not 4"}
+        incr devices
+        foreach key {w l as ad ps pd} {
+            if {![dict exists $parameters $key]} {fail "$where: MOS $name has no $key"}
+            dict set values $key [number [dict get $parameters $key] $where]
+        }
+        set ng [expr {[dict exists $parameters ng] ? [number [dict get $parameters ng] $where] : 1}]
+        set multiplier [expr {[dict exists $parameters m] ? [number [dict get $parameters m] $where] : 1}]
+        if {$ng != 1 || $multiplier != 1} {
+            lappend output $line
+            continue
+        }
+
+        # Group by model, size, nets and the other parameters
+        lassign $nets drain gate source body
+        set others [dict remove $parameters w l as ad ps pd]
+        set key [list [string tolower $model] [format %.6g [dict get $values l]] \
+            [format %.6g [dict get $values w]] $gate $body [lsort [list $drain $source]] $others]
+        if {![dict exists $groups $key]} {
+            # Take the body's net as the source where it is one of the pair
+            if {$drain eq $body && $source ne $body} {
+                lassign [list $source $drain] drain source
+                set values [exchange $values]
+            }
+            dict set groups $key [dict create index [llength $output] name $name drain $drain \
+                gate $gate source $source body $body model $model l [dict get $parameters l] \
+                others $others count 0 line $line w 0.0 as 0.0 ad 0.0 ps 0.0 pd 0.0]
+            lappend output $key
+        }
+        if {$drain ne [dict get $groups $key drain]} {
+            set values [exchange $values]
+        }
+        dict with groups $key {
+            incr count
+            foreach quantity $summed {
+                set $quantity [expr {[set $quantity] + [dict get $values $quantity]}]
+            }
+        }
+    }
+    if {$opened == 0} {fail "$path holds no .subckt"}
+    if {$opened != $closed} {fail "$path has [expr {$opened - $closed}] .subckt without .ends"}
+
+    # Write one device for each group at the place of its first finger
+    set merged 0
+    dict for {key group} $groups {
+        dict with group {
+            if {$count == 1} {
+                lset output $index $line
+                continue
+            }
+            set text "$name $drain $gate $source $body $model w=[micro $w] l=$l ng=$count"
+            append text " as=[pico $as] ad=[pico $ad] ps=[micro $ps] pd=[micro $pd]"
+            dict for {parameter value} $others {append text " $parameter=$value"}
+            lset output $index $text
+            incr merged
+        }
+    }
+    puts stderr "merge: $path: $devices MOS fingers in [dict size $groups] devices, $merged merged"
+    return $output
+}
+
+proc merge::main {arguments} {
+    if {[llength $arguments] != 2} {fail "usage: tclsh merge_fingers.tcl INPUT OUTPUT"}
+    lassign $arguments input result
+    set lines [fingers [read_netlist $input] $input]
+    set channel [open $result.tmp w]
+    puts $channel "* Fingers merged by layout/merge_fingers.tcl from $input"
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $result.tmp $result
+    puts stderr "merge: wrote $result"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {merge::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
