@@ -114,56 +114,51 @@ foreach x [list [expr {-$gate_x}] $gate_x] {
 # Every finger's Metal2 strip takes Via2 up to a Metal3 strap across its row,
 # doubled on Metal4, the source strap over the upper half of the row and the
 # drain strap over the lower half. The source straps run left into the VIN
-# bus, the drain straps right into the VOUT bus, each bus Metal3 to TopMetal1.
+# bus and the drain straps right into the VOUT bus, each bus Metal3 to
+# TopMetal1 with the port label at its middle.
 #
-# Sheet resistance (SG13G2 Process Specification, section 2.13, target):
-# Metal3 and Metal4 88 mOhm, Metal5 88 mOhm, TopMetal1 18 mOhm.
-# Current density held to half the kit's 105 C limit (section 2.15), because
-# the kit states none for 125 C: Metal3 to Metal5 1 mA/um, TopMetal1 7.5 mA/um,
-# Via2 and Via3 0.2 mA a cut.
+# Sheet resistance at 25 C, SG13G2 Process Specification, section 2.13:
+# Metal3, Metal4, Metal5 88 mOhm, TopMetal1 18 mOhm, 35% more at 125 C.
+# The kit gives current densities for 11 years at 105 C only (section 2.15),
+# so they are halved for 125 C, which covers Black's law with a current
+# exponent of 2 and an activation energy up to 0.9 eV: Metal1 0.18 mA for a
+# line up to 0.36 um wide, Metal2 0.3 mA up to 0.3 um, Metal3 to Metal5
+# 1 mA/um, TopMetal1 7.5 mA/um, Via2 0.2 mA a cut.
 #
-# Row strap, 4.4 um on Metal3 and Metal4 in parallel, 44 mOhm a square:
-#   2.5 mA a row, 2.5 / (2 * 4.4) = 0.28 mA/um on each metal.
-# Bus, 6 um on Metal3, Metal4, Metal5 and TopMetal1 (8.5 mOhm a square
-# together), 53 um tall:
-#   10 mA at the label, 10 / (4 * 6) = 0.42 mA/um if shared alike, and at
-#   most 10 / 6 = 1.7 mA/um were TopMetal1 to carry it all (limit 7.5).
-# Via2 on every finger strip: 7 cuts carry at most 2 * 83 uA.
+# Density at 10 mA, 83 uA a finger:
+#   finger strips, Metal1 0.3 um and Metal2 0.2 um, at most 2 fingers or 0.17 mA
+#   Via2, 11 cuts a strip, 15 uA a cut
+#   row strap 4.57 um on Metal3 and Metal4, 2.5 mA, 0.27 mA/um on each
+#   bus 6 um, 62% of the current in TopMetal1: with all 10 mA at one end
+#   1.03 mA/um in TopMetal1 and 0.21 mA/um in each of Metal3 to Metal5
 #
-# Strap resistance from each label (at the middle of its bus) to the fingers:
-#   bus, label to row 0 or row 3: 18 um / 6 um * 8.5 mOhm = 26 mOhm,
-#   rows 1 and 2: 6 um / 6 um * 8.5 mOhm = 8.5 mOhm
-#   strap, bus edge to the row's first finger: 2.7 um / 4.4 um * 44 mOhm = 27 mOhm
-#   strap along the row to the farthest finger: 26.4 um / 4.4 um * 44 mOhm = 264 mOhm
-#   for the current of a row's 30 fingers spread along it, the strap drops as
-#   much as one third of that carrying the whole row current: 88 mOhm
-# Worst finger (farthest finger of row 0 or 3): 26 + 27 + 264 = 317 mOhm
-# Average over the fingers, current weighted, each side:
-#   (2 * 26 + 2 * 8.5) / 4 + 27 + 88 = 132 mOhm
-# At 10 mA the source and drain straps together drop 2.6 mV.
-set source_y {0.4 4.8}
-set drain_y {-4.8 -0.4}
-set via_y 4.3                           ;# Via2 along the strip, from 0.5 um
+# Resistance at 25 C from the label to a finger's strip, along the bus
+# (11.2 mOhm a square for the four metals, 1.86 mOhm/um) and the row strap
+# (44 mOhm a square for two metals, 9.63 mOhm/um, 2.65 um from the bus to the
+# first strip and 29.05 um to the last):
+#   source: worst finger 318 mOhm (top row, far end), average 175 mOhm
+#   drain: worst finger 310 mOhm (bottom row, far end), average 175 mOhm
+# With the 10 mA spread over the fingers each strap drops 0.36 mV on average
+# and 0.52 mV at the worst finger, about 36 mOhm in series on each side, so
+# the straps add 0.72 mV to the dropout at 25 C and 0.97 mV at 125 C.
+set inner [expr {min(0.4, 0.13 * $width)}]     ;# strap gap from the row centre
+set outer [expr {$width / 2.0 - 0.03}]          ;# the ends of the finger strips
 for {set r 0} {$r < $rows} {incr r} {
     set yc [expr {$r * $row_pitch}]
     for {set j 0} {$j <= $fingers} {incr j} {
         set x [expr {-$fingers * $pitch / 2.0 + $j * $pitch}]
-        if {$j % 2 == 0} {
-            rect via2 [expr {$x - 0.1}] [expr {$yc + 0.5}] [expr {$x + 0.1}] [expr {$yc + $via_y}]
-        } else {
-            rect via2 [expr {$x - 0.1}] [expr {$yc - $via_y}] [expr {$x + 0.1}] [expr {$yc - 0.5}]
+        set sign [expr {$j % 2 == 0 ? 1 : -1}]
+        rect via2 [expr {$x - 0.1}] [expr {$yc + $sign * ($inner + 0.05)}] \
+            [expr {$x + 0.1}] [expr {$yc + $sign * ($outer - 0.05)}]
+    }
+    foreach sign {1 -1} x1 [list $vin_x1 [expr {-$half_row - 0.2}]] x2 [list [expr {$half_row + 0.2}] $vout_x2] {
+        set y1 [expr {$yc + $sign * $inner}]
+        set y2 [expr {$yc + $sign * $outer}]
+        foreach layer {metal3 metal4} {
+            rect $layer $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
         }
+        rect via3 [expr {-$half_row}] [expr {min($y1, $y2) + 0.05}] $half_row [expr {max($y1, $y2) - 0.05}]
     }
-    lassign $source_y y1 y2
-    foreach layer {metal3 metal4} {
-        rect $layer $vin_x1 [expr {$yc + $y1}] [expr {$half_row + 0.2}] [expr {$yc + $y2}]
-    }
-    rect via3 [expr {-$half_row}] [expr {$yc + $y1 + 0.1}] $half_row [expr {$yc + $y2 - 0.1}]
-    lassign $drain_y y1 y2
-    foreach layer {metal3 metal4} {
-        rect $layer [expr {-$half_row - 0.2}] [expr {$yc + $y1}] $vout_x2 [expr {$yc + $y2}]
-    }
-    rect via3 [expr {-$half_row}] [expr {$yc + $y1 + 0.1}] $half_row [expr {$yc + $y2 - 0.1}]
 }
 
 # Buses, stacked from Metal3 to TopMetal1
