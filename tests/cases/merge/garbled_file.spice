@@ -1,0 +1,2 @@
+This file holds no netlist
+but two lines of plain text.
