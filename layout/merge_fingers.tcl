@@ -8,6 +8,23 @@
 # total width and as, ad, ps, pd as totals when as is given. A finger listed
 # with drain and source the other way round has its as and ad, ps and pd
 # exchanged before they are added. Every other line is written unchanged.
+#
+# Magic's 120 fingers of ldo_pass against the merged device, tt, 25 C,
+# VIN 2.7 V, each figure from ngspice on build/extracted/ldo_pass.spice and
+# ldo_pass_merged.spice, gate and drain capacitance from the imaginary part
+# of the port current at 1 MHz:
+#
+#   VG, VOUT        I(VIN), fingers / merged    Cgg (pF)         Cdd (pF)
+#   0.4, 2.6 V      14.660 / 14.660 mA          2.2686 / 2.2686  1.442 / 2.168
+#   1.8, 1.2 V      3.3390 / 3.3390 mA          1.6905 / 1.6905  0.498 / 0.671
+#   2.7, 1.2 V      43.0 / 42.8 pA              1.0411 / 1.0411  0.496 / 0.496
+#
+# The merged device keeps the current, the gate capacitance and the off-state
+# drain capacitance. Its drain capacitance while it conducts is larger because
+# the kit's model gives a device of ng fingers 160 Ohm of gate resistance,
+# where the 120 fingers in parallel have 1.7 Ohm (real part of the gate's
+# impedance at 100 MHz), and gm times that resistance times Cgd adds to Cdd.
+# The schematic's device (ng = 120) carries the same 160 Ohm.
 
 namespace eval merge {
     variable scale {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
