@@ -2,7 +2,6 @@
 
 set units 16                ;# 100 pF in all
 set side 64.5e-6            ;# 6.25 pF a unit, below the largest MIM the kit allows
-set outputWire 50f
 
 set out {}
 set labelCount 0
@@ -39,12 +38,5 @@ for {set i 0} {$i < $units} {incr i} {
     label $x -30 VOUT
     label $x 30 GND 1
 }
-
-# Wire load
-set x [expr {$units * 120}]
-emit "T \{Wire load: $outputWire for the VOUT strap across the array\} $x -100 0 0 0.3 0.3 \{\}"
-emit "C \{sg13g2_pr/cap_cpara.sym\} $x 0 0 0 \{name=CW1 model=cparasitic C=$outputWire spiceprefix=X\}"
-label $x -30 VOUT
-label $x 30 GND 1
 
 puts -nonewline $out
