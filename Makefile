@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST := build/netlist
-LEAVES := ldo_pass ldo_ea ldo_bias ldo_hold ldo_divider ldo_trim_mux ldo_cout
+LEAVES := ldo_pass ldo_ea ldo_bias ldo_hold ldo_divider ldo_trim_mux ldo_cout ldo_miller
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))
 TCLSH ?= tclsh
 PYTHON_EXE ?= python3

@@ -34,14 +34,3 @@ XwVOUT VOUT GND cparasitic C=200f
 
 .ends ldo
 
-* Miller capacitor and its series resistor
-.subckt ldo_miller VG VOUT GND
-* 9 pF holds the crossover at 4.0 MHz at ff, -40 C and 0.1 mA, where the input
-* pair's gm is highest, and feeds most of a fast VOUT drop to the gate. The
-* 8 kOhm puts a left-half-plane zero near 2.2 MHz, which buys back the phase
-* lost to the light-load output pole.
-* Two units, because one of 77.4 um square would pass the kit's largest MIM
-XCc1 VG vz cap_cmim w=54.7e-6 l=54.7e-6 m=1
-XCc2 VG vz cap_cmim w=54.7e-6 l=54.7e-6 m=1
-XRz vz VOUT GND rppd w=1e-6 l=30.5e-6 m=1 b=0
-.ends ldo_miller

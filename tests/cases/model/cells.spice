@@ -94,3 +94,9 @@ Rt0 TRIM0 GND 1meg
 .subckt ldo_cout VOUT GND
 C1 VOUT GND 100p
 .ends ldo_cout
+
+* 9 pF in series with 8 kOhm
+.subckt ldo_miller VG VOUT GND
+Cc VG vz 9p
+Rz vz VOUT 8k
+.ends ldo_miller

@@ -13,9 +13,3 @@ Xmux VIN GND tap31 tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 t
 + TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FB ldo_trim_mux
 Xcout VOUT GND ldo_cout
 .ends ldo
-
-* 9 pF in series with 8 kOhm
-.subckt ldo_miller VG VOUT GND
-Cc VG vz 9p
-Rz vz VOUT 8k
-.ends ldo_miller

@@ -1,0 +1,27 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Miller capacitor and its series resistor} -400 -300 0 0 0.6 0.6 {}
+C {iopin.sym} -400 -200 0 0 {name=p1 lab=VG}
+C {iopin.sym} -400 -170 0 0 {name=p2 lab=VOUT}
+C {iopin.sym} -400 -140 0 0 {name=p3 lab=GND}
+T {Cc, 9 pF in two units} 0 -120 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC1 model=cap_cmim w=54.7e-6 l=54.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VG}
+C {lab_pin.sym} 0 30 0 1 {name=l2 lab=vz}
+C {sg13g2_pr/cap_cmim.sym} 120 0 0 0 {name=CC2 model=cap_cmim w=54.7e-6 l=54.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 120 -30 0 0 {name=l3 lab=VG}
+C {lab_pin.sym} 120 30 0 1 {name=l4 lab=vz}
+T {9 pF holds the crossover at 4.0 MHz at ff, -40 C and 0.1 mA, where the input pair's gm is highest,
+and feeds most of a fast VOUT drop to the gate. Two units, because one of 77.4 um square would pass
+the kit's largest MIM. The bottom plate, with the larger capacitance to the substrate, goes on vz,
+so that VG sees only the top plate's} 180 -20 0 0 0.25 0.25 {}
+T {Rz, 8 kOhm} 0 120 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=RZ w=1e-6 l=30.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 190 0 1 {name=l5 lab=vz}
+C {lab_pin.sym} 0 250 0 1 {name=l6 lab=VOUT}
+T {8 kOhm puts a left-half-plane zero near 2.2 MHz, which buys back the phase lost to the light-load
+output pole} 60 200 0 0 0.25 0.25 {}
