@@ -216,7 +216,9 @@ def farthest_point(nplus, ties):
 
 
 # Measure LU.b of SG13G2 Layout Rules, section 7.2.2
-def latchup(layout, top):
+# A cell that declares no N+ area (no_nplus) must have none and still carry a
+# tie, and then no point lies beyond a tie.
+def latchup(layout, top, no_nplus=False):
     dbu = layout.dbu
     activ = flat(layout, top, ACTIV)
 
@@ -235,6 +237,13 @@ def latchup(layout, top):
     nplus_region = ((in_pwell - nsd_blocked) + (in_pwell & nsd_drawn)).merged()
     tie_region = (in_pwell & psd).merged().interacting(flat(layout, top, CONT))
 
+    if no_nplus:
+        if not nplus_region.is_empty():
+            raise RuleError(f"{top.name} has N+ Activ outside NWell, which --no-nplus rules out")
+        if tie_region.is_empty():
+            raise RuleError(f"{top.name} has no contacted substrate tie")
+        progress(f"LU.b: no N+ Activ outside NWell, as declared, and {tie_region.count()} tie pieces")
+        return 0.0
     if nplus_region.is_empty():
         raise RuleError(f"{top.name} has no N+ Activ outside NWell, so LU.b cannot be measured")
     if tie_region.is_empty():
@@ -314,6 +323,8 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Measure LU.b and the wide-metal spacing rules on a GDS")
     parser.add_argument("gds")
     parser.add_argument("--netlist", help="a SPICE netlist that must define the top cell")
+    parser.add_argument("--no-nplus", action="store_true",
+                        help="the cell holds no N+ Activ outside NWell, only capacitors and resistors")
     arguments = parser.parse_args(argv[1:])
 
     try:
@@ -321,7 +332,7 @@ def main(argv):
         if arguments.netlist:
             check_netlist(arguments.netlist, top.name)
         progress(f"measuring {top.name} in {arguments.gds}")
-        distance = latchup(layout, top)
+        distance = latchup(layout, top, arguments.no_nplus)
         counts, total = wide_metal(layout, top)
     except RuleError as error:
         print(f"rules: {error}", file=sys.stderr)

@@ -155,6 +155,20 @@ test rules-3.6 {no contacted tie to measure from} -body {
     failure no_tie "*no contacted substrate tie*"
 } -result {1 {} {} 1}
 
+# A cell declared to hold no N+ area
+test rules-3.7 {a tie and no N+ area, declared} -body {
+    set output [rulesOutput no_nplus --no-nplus]
+    list $rulesFailed [printed $output lub_distance_um] [printed $output wide_metal_violations]
+} -result {0 0.000 0}
+
+test rules-3.8 {an N+ area where none is declared} -body {
+    failure clean "*has N+ Activ outside NWell, which --no-nplus rules out*" --no-nplus
+} -result {1 {} {} 1}
+
+test rules-3.9 {no N+ area declared and no tie} -body {
+    failure bare "*no contacted substrate tie*" --no-nplus
+} -result {1 {} {} 1}
+
 # Netlists with and without the top cell
 test rules-4.1 {a netlist that defines the top cell} -body {
     set netlist [file join $cases clean.spice]

@@ -134,6 +134,10 @@ def latchup_cases():
     case.tie(0, 0, 1, 1)
     cases.append(case)
 
+    case = Case("bare")
+    case.box(METAL1, 0, 0, 1, 1)
+    cases.append(case)
+
     case = Case("no_tie")
     case.nplus(3, 0, 4, 1)
     case.box(ACTIV, 0, 0, 1, 1)
