@@ -1,0 +1,137 @@
+# ldo_miller layout
+
+# Sizes in um, as in the schematic
+set units 2
+set side 54.7
+set rz_size {w 1 l 30.5}
+
+# Straps, resistor and ring in um
+# The TopMetal1 strap keeps 2 um from the top plates (TM1.b asks 1.64 um), and
+# the Metal5 strap 1.2 um from the bottom plates, above the 0.6 um that a line
+# wider than 10 um needs beside it.
+set strap_width 4.0
+set top_gap 2.0
+set bottom_gap 1.2
+set rz_gap 3.0
+set ring_width 0.5
+set ring_margin 2.0
+
+# Open the top cell
+load ldo_miller -silent
+snap internal
+units microns
+
+# Paint one rectangle, corners in um
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Draw a via cut centred on a point
+proc via {type x y} {
+    set lower [dict get {via1 metal1 via2 metal2 via3 metal3 via4 metal4} $type]
+    set upper [dict get {via1 metal2 via2 metal3 via3 metal4 via4 metal5} $type]
+    rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Draw a tie ring of diffusion with a contact strip and metal1 over it
+proc ring {diff contact x1 y1 x2 y2} {
+    global ring_width
+    set h [expr {$ring_width / 2.0}]
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $ring_width}] \
+                            $x1 [expr {$y2 - $ring_width}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1 + $ring_width}] $y2 \
+                            [expr {$x2 - $ring_width}] $y1 $x2 $y2] {
+        rect $diff $a $b $c $d
+        rect metal1 $a $b $c $d
+    }
+    set inset [expr {$ring_width + 0.2}]
+    rect $contact [expr {$x1 + $inset}] [expr {$y1 + $h - 0.08}] [expr {$x2 - $inset}] [expr {$y1 + $h + 0.08}]
+    rect $contact [expr {$x1 + $inset}] [expr {$y2 - $h - 0.08}] [expr {$x2 - $inset}] [expr {$y2 - $h + 0.08}]
+    rect $contact [expr {$x1 + $h - 0.08}] [expr {$y1 + $inset}] [expr {$x1 + $h + 0.08}] [expr {$y2 - $inset}]
+    rect $contact [expr {$x2 - $h - 0.08}] [expr {$y1 + $inset}] [expr {$x2 - $h + 0.08}] [expr {$y2 - $inset}]
+}
+
+# Make a device with the kit's generator and return its cell
+proc device {type params} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$type scratch {*}[dict merge [sg13g2::${type}_defaults] $params]
+    set cell [instance list celldef scratch]
+    select cell scratch
+    delete
+    return $cell
+}
+
+# Place the Cc units in one row, centred on the origin
+# Magic's generator clamps a side to 30 um, below the unit, so its limits are
+# raised. guard stays 0, because a guard ring makes the unit a cap_rfcmim.
+set cc_cell [device cap_cmim [list w $side l $side nx $units ny 1 wmax 75 lmax 75 guard 0 doports 0]]
+getcell $cc_cell child 0 0 parent 0um 0um
+set pitch [expr {$side + 1.8}]
+set half_width [expr {($units * ($side + 1.2) + ($units - 1) * 0.6) / 2.0}]
+set half_height [expr {($side + 1.2) / 2.0}]
+set centres {}
+for {set unit 0} {$unit < $units} {incr unit} {
+    lappend centres [expr {($unit - ($units - 1) / 2.0) * $pitch}]
+}
+
+# Join the top plates to VG on a TopMetal1 strap above the row
+set plate_top [expr {$half_height - 0.8}]
+set vg_low [expr {$plate_top + $top_gap}]
+set vg_high [expr {$vg_low + $strap_width}]
+foreach x $centres {
+    rect metal6 [expr {$x - 0.82}] [expr {$plate_top - 0.5}] [expr {$x + 0.82}] [expr {$vg_low + 0.5}]
+}
+rect metal6 -$half_width $vg_low $half_width $vg_high
+
+# Join the bottom plates to vz on a Metal5 strap below the row
+# The bottom plate, with the larger capacitance to the substrate, stays off VG.
+set vz_high [expr {-$half_height - $bottom_gap}]
+set vz_low [expr {$vz_high - $strap_width}]
+foreach x $centres {
+    rect metal5 [expr {$x - 0.5}] [expr {$vz_high - 0.5}] [expr {$x + 0.5}] [expr {-$half_height + 0.5}]
+}
+rect metal5 -$half_width $vz_low $half_width $vz_high
+
+# Place Rz across, below the vz strap
+set rz_end [expr {[dict get $rz_size l] / 2.0 + 0.24}]
+set rz_y [expr {$vz_low - $rz_gap}]
+set rz_cell [device rppd [dict merge $rz_size {bar 0 guard 0 nx 1}]]
+getcell $rz_cell 90 child 0 0 parent 0um ${rz_y}um
+
+# Take the vz end of Rz up to the strap on Metal5
+set x [expr {-$rz_end}]
+foreach type {via2 via3 via4} {
+    via $type $x $rz_y
+}
+rect metal5 [expr {$x - 0.5}] [expr {$rz_y - 0.2}] [expr {$x + 0.5}] [expr {$vz_low + 0.5}]
+
+# Bring the VOUT end of Rz out on a Metal4 pad
+set x $rz_end
+foreach type {via2 via3} {
+    via $type $x $rz_y
+}
+set vout_right [expr {$x + 8.0}]
+rect metal4 [expr {$x - 0.2}] [expr {$rz_y - 1.0}] $vout_right [expr {$rz_y + 1.0}]
+
+# Draw the substrate ring round the capacitors and Rz
+set ring_box [list [expr {-$half_width - $ring_margin}] [expr {$rz_y - 0.7 - $ring_margin}] \
+                   [expr {$half_width + $ring_margin}] [expr {$vg_high + $ring_margin}]]
+ring psubdiff psubdiffcont {*}$ring_box
+
+# Label the ports
+set index 0
+foreach net {VG VOUT GND} layer {metal6 metal4 metal1} \
+        x [list 0 [expr {$vout_right - 1.0}] 0] \
+        y [list [expr {($vg_low + $vg_high) / 2.0}] $rz_y [expr {[lindex $ring_box 1] + $ring_width / 2.0}]] {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $net c $layer
+    port make [incr index]
+}
+
+# Write the GDS
+select clear
+gds write ldo_miller.gds
+quit -noprompt
