@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the regulator was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan at the worst corners and reported only faults they could show. A second reading of the plan and the specification added three cases (S1 to S3). The first circuit and the plan for the drawn core were then reviewed the same way (C1 to C4, D1 to D5). The table keeps each finding with the fix taken and the test or run that covers it. Rows of signoff/ldo.toml are named by their row name.
+The plan of the regulator was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan at the worst corners and reported only faults they could show. A second reading of the plan and the specification added three cases (S1 to S3). The first circuit and the plan for the drawn core were then reviewed the same way (C1 to C4, D1 to D5), and so were the plans for the whole macro drawn and for the enable mode, with a reading of the released macro (E1 to E5, F1 to F3). The table keeps each finding with the fix taken and the test or run that covers it. Rows of signoff/ldo.toml are named by their row name.
 
 .. list-table::
    :header-rows: 1
@@ -120,5 +120,45 @@ The plan of the regulator was reviewed before design work by reviewers who had n
    * - D5
      - A block's analog configuration cannot judge it alone when its testbench needs other blocks.
      - row cannot run as planned
-     - Each analog configuration lists both drawn cells. The pass device, the Miller network and the output capacitor are kit devices in benches/passload.inc at the sizes of ldo_pass, spice/ldo.spice and ldo_cout, so no ideal source stands between blocks and every cell of the row is drawn.
+     - Each analog configuration lists the drawn cells that its testbench needs. The amplifier's and the bias network's testbenches take the Miller network from the drawn ldo_miller, and the pass device and the output capacitor are kit devices in benches/passload.inc at the sizes of ldo_pass and ldo_cout, so no ideal source stands between blocks.
      - signoff/ldo_ea.toml and signoff/ldo_bias.toml
+   * - E1
+     - With EN low the hold stays asserted, and its gate branch through RH (3.0 uA at tt, 7.7 uA at the fast corner) and its reference through RA (1.1 to 2.7 uA) keep drawing current, against a 1 uA shutdown limit.
+     - blocks a row of the enable mode
+     - For the enable mode: VG held at VIN by a PMOS driven from a static level of the EN stage, with RH, RA and the undervoltage stack cut.
+     - row shutdown_current, with the enable mode
+   * - E2
+     - With EN low, IBIAS keeps MB1 and MB5 conducting through vbn, and pulling vbn to GND would put 3.4 to 3.6 V across their gates at 3.6 V.
+     - blocks a row of the enable mode
+     - For the enable mode: vbn and vcn clamped near 0.35 V, IBIAS taken through RF with the pin below 1.2 V, and ldo_hold gains the port vcp.
+     - rows shutdown_current and disabled_gate_stress, with the enable mode
+   * - E3
+     - Magic extracts the pass device as 120 PSP instances, which would add about a third to every run of signoff/ldo.toml and take CI past its limit on a 2-core machine.
+     - CI cost
+     - ldo_pass is signed off and simulated on a netlist of the project's own, in which layout/merge_fingers.tcl merges the identical fingers into one device with the summed junction areas and keeps every wiring capacitance (tests/merge.test). Each configuration's run time is given in the README.
+     - signoff/ldo_pass.toml (``extracted`` key), the CI run that the README names
+   * - E4
+     - The whole-macro undershoot row would run slow at -40 C and miss the worst case, ss at 125 C.
+     - margin lost unseen
+     - For the assembled macro: its undershoot row runs with ``at = {temp = [125]}``, and with the 30 pF host case where the run time allows.
+     - the row of the macro's own configuration, with the assembled macro
+   * - E5
+     - With EN high and IBIAS open the hold stays asserted indefinitely and 14 gates see 3.41 to 3.60 V.
+     - gate rating
+     - For the enable mode: the protective levels are driven whenever the hold is asserted, whatever asserted it. Listed in signoff/pending until then.
+     - row disabled_gate_stress, with the enable mode
+   * - F1
+     - The datasheet gives no load regulation, line regulation, line transient or output noise.
+     - a user cannot compare the macro
+     - For the assembled macro: project rows load_regulation, line_regulation, line_transient and output_noise, each from its own testbench.
+     - those rows, with the assembled macro
+   * - F2
+     - ``make sim`` on a fresh clone stopped because the sim target did not build the layouts that signoff/ldo.toml names.
+     - a user cannot run the macro
+     - ``make sim`` and ``make`` build the layouts, and .ci/run runs ``make sim`` first, in the clean clone, before anything else is built.
+     - .ci/run
+   * - F3
+     - The clamp capacitors on the cascode source nodes changed no measured figure, at the 1 us load edge or at 100 ns.
+     - the specification's technique not shown to work
+     - The clamps were measured with and without, and at four times and at about seventy times their size, through load edges of 1 us to 100 ns, a 100 ns supply step and 1 ns supply glitches at the fast corner with 8 samples. Every loss of saturation is a branch that slews for 40 to 250 ns, while a clamp within the folding-pole budget holds its node for about 1 ns, and larger clamps made the margin worse. No edge exists at which the clamps make the difference, so no row or fault was added for one, the clamps stay at their built sizes, and the datasheet says what they do and do not do.
+     - runs/clamps.md, row mirror_margin at the 1 us edge

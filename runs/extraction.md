@@ -2,15 +2,18 @@
 
 The leaves are extracted into signoff/ldo.toml one at a time, and after each the rows that the leaf can move are run at their worst setting of the last CI table. The starting point is the CI run of commit 816fa87, in which ldo_ea and ldo_bias were extracted (capacitance only) and every other leaf was a schematic with estimated wire loads. Each figure below comes from `signoff sim signoff/ldo.toml BENCH --corner CORNER --at ...` on the tree as it stood after the step, with the settings in the table, and every extracted cell is capacitance only.
 
-| Row | Setting | 816fa87 | ldo_pass extracted | ldo_divider extracted too |
-|---|---|---|---|---|
-| undershoot | slow, 125 C | 141.5 mV | 127.3 mV | |
-| loadstep_peak | slow, 125 C (not a row setting) | 1.348 V | 1.340 V | |
-| phase_margin | slow, -40 C, 0.1 mA | 59.5 deg | 63.8 deg | 62.7 deg |
-| psrr_100k | slow, 125 C | 25.16 dB | 25.24 dB | |
-| psrr_1k | slow, 125 C | | 67.08 dB | |
-| trim_down, trim_up, trim_step | tt | 6.058, 6.447, 0.457 % | | 6.058, 6.447, 0.457 % |
-| output_accuracy | slow, 125 C, 3.6 V | 1.1990 V | | 1.1990 V |
+| Row | Setting | 816fa87 | ldo_pass | ldo_divider | ldo_cout | ldo_miller |
+|---|---|---|---|---|---|---|
+| undershoot | slow, 125 C | 141.5 mV | 127.3 mV | | 129.4 mV | 131.1 mV |
+| loadstep_peak | slow, 125 C (not a row setting) | 1.348 V | 1.340 V | | 1.341 V | 1.341 V |
+| phase_margin | slow, -40 C, 0.1 mA | 59.5 deg | 63.8 deg | 62.7 deg | | 61.9 deg |
+| phase_margin_host | fast, -40 C, 0.1 mA, 30 pF | 57.4 deg | | | 59.5 deg | |
+| psrr_100k | slow, 125 C | 25.16 dB | 25.24 dB | | | 25.21 dB |
+| psrr_1k | slow, 125 C | | 67.08 dB | | | 67.05 dB |
+| trim_down, trim_up, trim_step | tt | 6.058, 6.447, 0.457 % | | 6.058, 6.447, 0.457 % | | |
+| output_accuracy | slow, 125 C, 3.6 V | 1.1990 V | | 1.1990 V | | |
+
+Each column holds the leaves of the columns to its left extracted too, and a blank cell is a row that was not run after that step.
 
 ## ldo_pass
 
@@ -21,3 +24,11 @@ The undershoot fell by 14 mV. The wiring is not the cause: the same merged netli
 ## ldo_divider
 
 The divider's 244 units and 16 dummies extract with 7 to 25 fF on each tap and 2.2 fF on VSENSE, against the schematic's estimates of 3 fF a tap and 20 fF on VSENSE. The taps' extra capacitance sits behind the multiplexer's 1 to 2.3 kOhm, so the FB pole moves down a little and the cold light-load phase margin loses 1.1 degrees. The trim figures do not move, because the ratios are set by unit counts and the extraction holds no resistance.
+
+## ldo_cout
+
+The 16 MIM units extract at 110.1 pF at the slow corner, against 110.0 pF on the schematic (row cout_capacitance of signoff/ldo_cout.toml), with their Metal5 and TopMetal1 straps. In the same step Rz of the Miller network, still a schematic in signoff/ldo.toml, was shortened from 30.5 to 30.27 um (doc/failures/miller-zero-below-range-extracted.md), which raises its zero by 0.76%. The undershoot rose by 2.1 mV across the two changes.
+
+## ldo_miller
+
+The drawn network puts 59 fF from vz to the substrate under the bottom plates and 16 fF on VG from the top plates' strap. The zero is 1.870 MHz at slow with the shorter Rz, where the schematic at 30.5 um gave 1.8685 MHz. The undershoot rose by another 1.7 mV and the cold phase margin fell by 0.8 degrees.
