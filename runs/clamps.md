@@ -12,7 +12,7 @@ Every figure is the least saturation headroom of any of the ten mirror devices (
 | supply step 3.6 to 2.7 V and back at 10 mA, edge t | `--at rbase=120 --at istep=0 --at vstep=0.9 --at vedge=t` |
 | supply glitch of 0.2 or 0.5 V at 10 mA with 1 ns edges | `--at rbase=120 --at istep=0 --at vstep=0.2,0.5 --at vedge=1n` |
 
-For example `signoff sim signoff/ldo.toml mirrors --corner fast --schematic --samples 8 --at edge=1u,300n,100n -j 2`. "Without" is the same command in a copy of the tree whose ldo_ea schematic has the five clamps deleted. The clamp variants of attempts 1 and 2 are copies with the clamp sizes changed in xschem/ldo_ea.sch. None of these copies is committed. The runs were made on the tree of commits 816fa87 to 3d0e5d1, whose ldo_ea, ldo_bias and ldo_pass schematics are those of the released macro.
+For example `signoff sim signoff/ldo.toml mirrors --corner fast --schematic --samples 8 --at edge=1u,300n,100n -j 2`. "Without" is the same command in a copy of the tree whose ldo_ea schematic has the five clamps deleted. The clamp variants of attempts 1 and 2 are copies with the clamp sizes changed in xschem/ldo_ea.sch. None of these copies is committed. Every copy is of commit 0245484, whose circuit is the released macro's with the testbench's new parameters.
 
 ## Attempt 0: the clamps as built, and none
 
@@ -25,7 +25,7 @@ For example `signoff sim signoff/ldo.toml mirrors --corner fast --schematic --sa
 | load step, 100 ns | -134.79 mV | -134.72 mV | MLC1 |
 | supply step, 100 ns | -136.17 mV | -135.79 mV | MLC1, MS1 -12.7 mV |
 | supply glitch 0.2 V, 1 ns | 26.36 mV | 25.96 mV | |
-| supply glitch 0.5 V, 1 ns | -124.47 mV | -117.62 mV | MLC1 |
+| supply glitch 0.5 V, 1 ns | -124.37 mV | -117.62 mV | MLC1 |
 
 The two columns differ by less than the spread of the samples (1 to 6 mV, 1 sigma) for every event. The fastest load edge at which every mirror stays saturated is between 700 ns and 1 us, and the clamps do not move it.
 
@@ -37,11 +37,11 @@ So every loss of saturation is a branch that slews, with its current gone for 40
 
 ## Attempt 1: clamps four times larger
 
-CT 36 um square (1.9 pF), CL1 and CL2 24 um (0.86 pF), CF1 and CF2 unchanged at the folding-pole limit. Load step, 700 ns edges: -14.61 mV against -5.16 mV as built (MLC1 -2.7 mV, MLC2 2.3 mV in sample 1). Worse, not better.
+CT 36 um square (1.9 pF), CL1 and CL2 24 um (0.86 pF), CF1 and CF2 unchanged at the folding-pole limit. Load step, 700 ns edges: -19.43 mV against -5.16 mV as built (MLC1 -7.1 mV, MLC2 0.5 mV in sample 1). Worse, not better.
 
 ## Attempt 2: load clamps sized from the event
 
-CL1 and CL2 at 100 um square (15 pF each, above the kit's largest MIM unit, so a schematic study only). Load step, 700 ns edges: -131.49 mV, with MLC1 at -128 mV in sample 1. A large clamp on l1 keeps l1 from following MLC1's current back up once the branch current returns, so MLC1 stays out of saturation for much longer. The load mirror's pole also falls far below the loop's crossover with such a clamp.
+CL1 and CL2 at 100 um square (15 pF each, above the kit's largest MIM unit, so a schematic study only). Load step, 700 ns edges: -132.89 mV, with MLC1 at -129.6 mV in sample 1. A large clamp on l1 keeps l1 from following MLC1's current back up once the branch current returns, so MLC1 stays out of saturation for much longer. The load mirror's pole also falls far below the loop's crossover with such a clamp.
 
 ## Conclusion
 
