@@ -12,7 +12,6 @@ set biasWidth 8e-6         ;# each input load carries 1/8 of the reference
 
 set out {}
 set labelCount 0
-set parasiticCount 0
 
 proc emit {line} {
     global out
@@ -41,14 +40,6 @@ proc mos {kind name x y drain gate source body w l {ng 1}} {
     }
     label [expr {$x - 20}] $y $gate
     label [expr {$x + 20}] $y $body 1
-}
-
-proc wire_load {x y net value} {
-    global parasiticCount
-    incr parasiticCount
-    emit "C \{sg13g2_pr/cap_cpara.sym\} $x $y 0 0 \{name=CW$parasiticCount model=cparasitic C=$value spiceprefix=X\}"
-    label $x [expr {$y - 30}] $net
-    label $x [expr {$y + 30}] GND 1
 }
 
 # Series stack of long NMOS with a common gate, top to bottom
@@ -160,27 +151,6 @@ for {set level 1} {$level <= 5} {incr level} {
         mos nmos MS${level}_[expr {2 * $j + 1}] [expr {$sx + 140}] $sy $high bit$bit $node GND $switchWidth 0.6e-6 $switchFingers
     }
     set inputs $outputs
-}
-
-# Wire loads
-set y 2400
-note $x [expr {$y - 80}] "Wire loads: 20 fF on each pin, on FB and on each gate line, 50 fF on the rail, 2 fF on each tree node"
-set wx $x
-foreach net {rail FB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4} value {50f 20f 20f 20f 20f 20f 20f} {
-    wire_load $wx $y $net $value
-    incr wx 80
-}
-for {set k 0} {$k < 5} {incr k} {
-    wire_load $wx $y bit$k 20f
-    incr wx 80
-    wire_load $wx $y bitb$k 20f
-    incr wx 80
-}
-for {set level 1} {$level <= 4} {incr level} {
-    for {set j 0} {$j < (32 >> $level)} {incr j} {
-        wire_load $wx $y n${level}_$j 2f
-        incr wx 80
-    }
 }
 
 puts -nonewline $out
