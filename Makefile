@@ -9,7 +9,7 @@ NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))
 TCLSH ?= tclsh
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := ldo_ea ldo_bias
+LAYOUTS := ldo_ea ldo_bias ldo_trim_mux
 GDS := $(addprefix build/gds/,$(addsuffix .gds,$(LAYOUTS)))
 PNGS := $(addprefix doc/layout/,$(addsuffix .png,$(LAYOUTS)))
 
