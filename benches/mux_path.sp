@@ -52,18 +52,20 @@ Rinject inject_src fb 1meg
 
 .control
 set num_threads=1
-echo "mux_path: path from the selected tap to FB at codes 0 31 15 16 7 24 1 30"
+echo "mux_path: path from the selected tap to FB at codes 0 1 7 15 31 30 24 16"
 
 * Power up at code 0 and read it after 30 us, then each code 10 us later
-compose path_codes values 0 31 15 16 7 24 1 30
+compose path_codes values 0 1 7 15 31 30 24 16
 let path_fb = 0 * path_codes
 let path_tap = 0 * path_codes
 let path_current = 0 * path_codes
 let index = 0
 let until = 30u
+* Steps are held to 50 ns, because at the slow corner the integrator
+* otherwise stalls 0.3 us into a pin edge.
 stop when time > 30u
-tran 20n 110u
-foreach code 0 31 15 16 7 24 1 30
+tran 20n 110u 0 50n
+foreach code 0 1 7 15 31 30 24 16
   if index gt 0
     let rest = $code
     foreach bit 4 3 2 1 0
