@@ -61,10 +61,11 @@ let path_tap = 0 * path_codes
 let path_current = 0 * path_codes
 let index = 0
 let until = 30u
-* Steps are held to 50 ns, because at the slow corner the integrator
-* otherwise stalls 0.3 us into a pin edge.
+* Start from zero with uic. Started from an operating point at 0 V supply,
+* the transient stalled with a time step too small at the slow or the fast
+* corner within a few us of a pin edge, whatever the largest step.
 stop when time > 30u
-tran 20n 110u 0 50n
+tran 20n 110u uic
 foreach code 0 1 7 15 31 30 24 16
   if index gt 0
     let rest = $code
