@@ -47,14 +47,17 @@ build/gds/%.gds: layout/%.tcl layout/extblock.py
 	@test -s $@ || { echo "magic wrote no GDS for $*"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
-# Netlist of ldo_pass with its fingers merged, which its sign-off simulates
+# Netlists of ldo_pass and ldo_trim_mux with their fingers merged, which every
+# simulation of them uses
 # signoff extract refuses to run while the merged netlist that it names is
 # missing, so merged= is passed to have Magic's own netlist written first.
-build/extracted/ldo_pass_merged.spice: build/gds/ldo_pass.gds $(NETLIST)/ldo_pass.spice layout/merge_fingers.tcl
-	signoff extract -D merged= signoff/ldo_pass.toml ldo_pass
-	$(TCLSH) layout/merge_fingers.tcl build/extracted/ldo_pass.spice $@
+MERGED := $(addprefix build/extracted/,$(addsuffix _merged.spice,ldo_pass ldo_trim_mux))
 
-layout: $(GDS) build/extracted/ldo_pass_merged.spice
+build/extracted/%_merged.spice: build/gds/%.gds $(NETLIST)/%.spice layout/merge_fingers.tcl
+	signoff extract -D merged= signoff/$*.toml $*
+	$(TCLSH) layout/merge_fingers.tcl build/extracted/$*.spice $@
+
+layout: $(GDS) $(MERGED)
 
 # Pictures of the layouts, committed under doc/layout
 doc/layout/%.png: build/gds/%.gds layout/png.py
