@@ -45,21 +45,8 @@ load ldo_bias -silent
 snap internal
 units microns
 
-# Paint one rectangle, corners in um
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Draw a via cut centred on a point
-# Pads of 0.4 um keep a lone via within the metal area rule (0.144 um²).
-proc via {type x y} {
-    set lower [dict get {via1 metal1 via2 metal2 via3 metal3 via4 metal4} $type]
-    set upper [dict get {via1 metal2 via2 metal3 via3 metal4 via4 metal5} $type]
-    rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
+# Paint with the shared procedures
+source [file join [file dirname [info script]] paint.tcl]
 
 # Draw a vertical wire on one metal from y1 to y2
 proc vwire {layer x y1 y2} {
@@ -138,24 +125,6 @@ proc around {box} {
     lassign $box x1 y1 x2 y2
     lassign $ring_clearance dx dy
     return [list [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-}
-
-# Draw a tie ring of diffusion with a contact strip and metal1 over it
-proc ring {diff contact x1 y1 x2 y2} {
-    global ring_width
-    set h [expr {$ring_width / 2.0}]
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $ring_width}] \
-                            $x1 [expr {$y2 - $ring_width}] $x2 $y2 \
-                            $x1 $y1 [expr {$x1 + $ring_width}] $y2 \
-                            [expr {$x2 - $ring_width}] $y1 $x2 $y2] {
-        rect $diff $a $b $c $d
-        rect metal1 $a $b $c $d
-    }
-    set inset [expr {$ring_width + 0.2}]
-    rect $contact [expr {$x1 + $inset}] [expr {$y1 + $h - 0.08}] [expr {$x2 - $inset}] [expr {$y1 + $h + 0.08}]
-    rect $contact [expr {$x1 + $inset}] [expr {$y2 - $h - 0.08}] [expr {$x2 - $inset}] [expr {$y2 - $h + 0.08}]
-    rect $contact [expr {$x1 + $h - 0.08}] [expr {$y1 + $inset}] [expr {$x1 + $h + 0.08}] [expr {$y2 - $inset}]
-    rect $contact [expr {$x2 - $h - 0.08}] [expr {$y1 + $inset}] [expr {$x2 - $h + 0.08}] [expr {$y2 - $inset}]
 }
 
 # Place the NMOS row and the PMOS row

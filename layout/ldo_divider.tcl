@@ -33,21 +33,8 @@ load ldo_divider -silent
 snap internal
 units microns
 
-# Paint one rectangle, corners in um
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Draw a via cut centred on a point
-# Pads of 0.4 um keep a lone via within the metal area rule (0.144 um²).
-proc via {type x y} {
-    set lower [dict get {via1 metal1 via2 metal2 via3 metal3} $type]
-    set upper [dict get {via1 metal2 via2 metal3 via3 metal4} $type]
-    rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
+# Paint with the shared procedures
+source [file join [file dirname [info script]] paint.tcl]
 
 # Draw a vertical metal2 wire
 proc vwire {x y1 y2 {width 0.3}} {
