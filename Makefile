@@ -57,7 +57,13 @@ build/extracted/%_merged.spice: build/gds/%.gds $(NETLIST)/%.spice layout/merge_
 	signoff extract -D merged= signoff/$*.toml $*
 	$(TCLSH) layout/merge_fingers.tcl build/extracted/$*.spice $@
 
-layout: $(GDS) $(MERGED)
+# Netlist of ldo_divider with its couplings moved to ground, which every
+# simulation of the macro uses
+build/extracted/ldo_divider_grounded.spice: build/gds/ldo_divider.gds $(NETLIST)/ldo_divider.spice layout/ground_couplings.tcl
+	signoff extract signoff/ldo_divider.toml ldo_divider
+	$(TCLSH) layout/ground_couplings.tcl build/extracted/ldo_divider.spice $@
+
+layout: $(GDS) $(MERGED) build/extracted/ldo_divider_grounded.spice
 
 # Pictures of the layouts, committed under doc/layout
 doc/layout/%.png: build/gds/%.gds layout/png.py

@@ -1,0 +1,2 @@
+* capacitors outside any subcircuit
+C0 A B 2f
