@@ -2,7 +2,7 @@
 
 LieTrimLdo is a linear regulator hard macro for IHP SG13G2. It holds a 1.2 V core rail at 0.1 to 10 mA from a 2.7 to 3.6 V input, from -40 to 125 C, with 100 pF of on-chip cap_cmim as its only output capacitor. A 5-bit code on pins selects a tap of the feedback divider, so a tester can trim the output to 1.2 V, and the trim procedure that the tester runs ships with the macro as a Tcl package.
 
-Every block is designed at transistor level on the PDK's sg13_hv devices. The error amplifier and its bias network are drawn in Magic and simulated extracted in every row. The other blocks stay schematics with estimated wire loads. The user guide, with the results, the trim procedure and the curves, is the datasheet in doc/datasheet.md.
+Every block is designed at transistor level on the PDK's sg13_hv devices. Every leaf but the start-up hold is drawn in Magic and simulated extracted (capacitance only) in every row. The hold stays a schematic with estimated wire loads until the enable mode changes it. The user guide, with the results, the trim procedure and the curves, is the datasheet in doc/datasheet.md.
 
 ## Block diagram
 
@@ -20,24 +20,47 @@ Every block is designed at transistor level on the PDK's sg13_hv devices. The er
 
 | Block | Kind | Contents |
 |---|---|---|
-| ldo_pass | xschem | sg13_hv_pmos, 1200 um by 0.5 um in 120 fingers |
-| ldo_ea | xschem, drawn | folded cascode with a PMOS input pair, 40 uA tail, wide-swing cascode load, clamp capacitors on the cascode sources. Drawn by layout/ldo_ea.tcl |
-| ldo_bias | xschem, drawn | IBIAS diode, PMOS reference, wide-swing cascode bias generators for vcn and vcp. Drawn by layout/ldo_bias.tcl |
+| ldo_pass | xschem, drawn | sg13_hv_pmos, 1200 um by 0.5 um in 120 fingers of 10 um, in four rows of 30 |
+| ldo_ea | xschem, drawn | folded cascode with a PMOS input pair, 40 uA tail, wide-swing cascode load, clamp capacitors on the cascode sources |
+| ldo_bias | xschem, drawn | IBIAS diode, PMOS reference, wide-swing cascode bias generators for vcn and vcp |
 | ldo_hold | xschem | start-up hold with an undervoltage stack, which keeps VG at VIN and the amplifier's NMOS cascodes off until IBIAS flows and the trim switches can pass FB |
-| ldo_divider | xschem, generated | rppd string of 30 kOhm (40 uA at 1.2 V) with 32 taps, typed out by xschem/ldo_divider.tcl |
-| ldo_trim_mux | xschem, generated | 5-level NMOS switch tree, input stages and inverters on an internal rail, pin pulls, typed out by xschem/ldo_trim_mux.tcl |
-| ldo_cout | xschem, generated | 16 cap_cmim units of 6.25 pF, typed out by xschem/ldo_cout.tcl |
-| ldo | SPICE | spice/ldo.spice: the leaves, and ldo_miller with Cc of 9 pF (two cap_cmim units) and Rz of 8 kOhm from VG to VOUT |
+| ldo_miller | xschem, drawn | Cc of 9 pF (two cap_cmim units of 54.7 um) in series with Rz of about 7.8 kOhm (rppd, 1 by 30.27 um) from VG to VOUT |
+| ldo_divider | xschem, generated, drawn | rppd string of 30 kOhm (40 uA at 1.2 V) in 244 identical units with 32 taps, typed out by xschem/ldo_divider.tcl |
+| ldo_trim_mux | xschem, generated, drawn | 5-level NMOS switch tree, input stages and inverters on an internal rail, pin pulls, typed out by xschem/ldo_trim_mux.tcl |
+| ldo_cout | xschem, generated, drawn | 16 cap_cmim units of 6.25 pF, typed out by xschem/ldo_cout.tcl |
+| ldo | SPICE | spice/ldo.spice: the leaves, and the estimated wire loads between them on VG, FB and VOUT |
 
 ## Layout
 
-The drawn core is the error amplifier and its bias mirrors. Each Magic script places the PDK's devices from Magic's own device generators and wires them by hand-written coordinates. The input pair is common centroid in two rows (ABBA over BAAB) in one well at the tail, the sinks, the load and their cascodes are interdigitated ABBA rows, and every row has dummies at its ends and a guard ring. The bias mirrors sit in one row for each polarity with the reference in the centre. Every port and every cascode source and mirror drain (ts, tail, f1, f2, d1, l1, l2) carries a label in the top cell, so testbenches probe the same nets on the schematic and on the extracted netlist.
+Each drawn leaf has a short Magic script in layout/ that places the PDK's devices from Magic's own device generators and wires them by hand-written coordinates. Four scripts share the rectangle, via and tie-ring procedures of layout/paint.tcl. `make layout` writes the GDS into build/gds, and `make layout-png` (layout/png.py) draws the pictures below from it. Magic writes rppd without its EXTBlock layer, so layout/extblock.py adds it over every resistor body after Magic has written the GDS.
 
-| ldo_ea, 31,883 um² | ldo_bias, 4,347 um² |
-|---|---|
-| ![ldo_ea](doc/layout/ldo_ea.png) | ![ldo_bias](doc/layout/ldo_bias.png) |
+| Cell | Area | What the layout keeps |
+|---|---|---|
+| ldo_ea | 31,883 um² | input pair common centroid in two rows (ABBA over BAAB) in one well at the tail, sinks, load and cascodes in interdigitated ABBA rows with dummies, a guard ring round each group |
+| ldo_bias | 4,347 um² | one row for each polarity with the reference in the centre and dummies at the ends |
+| ldo_pass | 2,525 um² | four rows of 30 fingers in one NWell tied to VIN by a ring, source and drain straps on Metal3 and Metal4 into buses up to TopMetal1, a gate bus that reaches every finger from both ends |
+| ldo_miller | 8,625 um² | the MIM's bottom plates on vz between Cc and Rz, so VG sees only the top plates |
+| ldo_cout | 74,427 um² | 4 by 4 MIM units, top plates on VOUT and bottom plates on GND, a substrate ring |
+| ldo_divider | 7,312 um² | 244 identical rppd units in one orientation in eight rows, a dummy at each end of each row, the four units of a tap step side by side, every tap on metal to the cell's edge |
+| ldo_trim_mux | 34,612 um² | the switch tree in five columns with tie bars between them, the rail and input stages in one row for each polarity, the long pull and reference stacks beside the pins |
 
-The pictures are drawn by `make layout-png` (layout/png.py) from the GDS that `make layout` writes into build/gds. Magic writes rppd without its EXTBlock layer, so layout/extblock.py adds it over every resistor body after Magic has written the GDS.
+Every port, and every cascode source and mirror drain of the amplifier (ts, tail, f1, f2, d1, l1, l2), carries a label in the top cell, so testbenches probe the same nets on the schematic and on the extracted netlist. Every N+ area outside a well lies within 20 um of a substrate tie (LU.b).
+
+Magic extracts one device for each finger, so the pass device comes out as 120 PSP instances and each two-finger switch of the multiplexer as two. layout/merge_fingers.tcl merges identical fingers (same model, length, finger width and nets) into one device with ng and the summed width and junction areas and perimeters, and keeps every capacitor. `make layout` writes build/extracted/ldo_pass_merged.spice and ldo_trim_mux_merged.spice, and both the cells' own configurations and signoff/ldo.toml simulate those netlists through signoff's `extracted` key. The merged pass device gives the same drain current (14.660 mA) and gate capacitance (2.269 pF) as the 120 fingers at tt, and the merged multiplexer the same trim figures as Magic's netlist, at about four fifths of the run time. tests/merge.test checks the merge on small netlists.
+
+Magic gives each rppd body of the divider a net of its own that only capacitors reach, 260 floating nets coupled to the taps. layout/ground_couplings.tcl moves every capacitor of the divider's extraction to ground on its own nets, so each tap keeps its whole capacitance, and signoff/ldo.toml simulates that netlist (build/extracted/ldo_divider_grounded.spice). The taps are held by the string at 7.5 kOhm or less, so the couplings it removes act only above 1 GHz. With Magic's netlist, transients of the whole macro stopped on a time step too small (doc/failures/timestep-with-extracted-divider.md). tests/ground.test checks the move.
+
+| ldo_ea | ldo_bias | ldo_pass |
+|---|---|---|
+| ![ldo_ea](doc/layout/ldo_ea.png) | ![ldo_bias](doc/layout/ldo_bias.png) | ![ldo_pass](doc/layout/ldo_pass.png) |
+
+| ldo_miller | ldo_cout | ldo_divider |
+|---|---|---|
+| ![ldo_miller](doc/layout/ldo_miller.png) | ![ldo_cout](doc/layout/ldo_cout.png) | ![ldo_divider](doc/layout/ldo_divider.png) |
+
+| ldo_trim_mux |
+|---|
+| ![ldo_trim_mux](doc/layout/ldo_trim_mux.png) |
 
 ## Pins
 
@@ -137,25 +160,30 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), xschem, Magic,
 | Command | What it does |
 |---|---|
 | `make netlists` | builds the leaf netlists in build/netlist from the xschem schematics |
-| `make layout` | draws ldo_ea and ldo_bias with Magic into build/gds |
+| `make layout` | draws the seven drawn leaves with Magic into build/gds and writes the merged extractions of ldo_pass and ldo_trim_mux into build/extracted |
 | `make layout-png` | redraws the layout pictures in doc/layout from build/gds |
 | `make model` | compiles model/ldo.va with OpenVAF into build/model/ldo.osdi |
 | `make records` | runs the model testbench over load, corner and temperature and writes runs/model_records.md |
-| `make sim` | powers the macro up at the typical corner and prints the start-up figures |
+| `make sim` | builds the netlists and layouts, then powers the macro up at the typical corner and prints the start-up figures |
 | `make -j 3 curves` | runs the testbenches of the curves and redraws the pictures in doc/curves |
 | `make test-trim` | runs the tcltest suite of the trim procedure and of the testbench arithmetic |
 | `make test` | the test command: netlists, layouts, the model, the tcltest suite and `signoff run` on every configuration in signoff/ |
-| `bash .ci/run` | installs what is missing, runs `make test`, prints signoff/pending and the count of passed and failed steps |
+| `bash .ci/run` | installs what is missing, runs `make sim` in the clean tree as a newcomer would, then `make test`, and prints signoff/pending and the count of passed and failed steps |
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/ldo.toml | models | every row of the specification and the project's own rows on the whole macro, with ldo_ea and ldo_bias extracted, the model against the transistors, and the two planted circuit faults |
-| signoff/ldo_ea.toml | analog | DRC, LVS and extraction of ldo_ea and ldo_bias, the amplifier's DC gain (at least 60 dB) loaded by the pass device and the Miller network, the substrate-tie distance and wide-metal spacing of ldo_ea, and the planted layout fault |
-| signoff/ldo_bias.toml | analog | DRC, LVS and extraction of ldo_bias and ldo_ea, the least headroom of the sinks and loads that vcn and vcp bias through a step of the amplifier's branch currents, and the substrate-tie distance and wide-metal spacing of ldo_bias |
+| signoff/ldo.toml | models | every row of the specification and the project's own rows on the whole macro, with every drawn leaf extracted, the model against the transistors, and the two planted circuit faults |
+| signoff/ldo_ea.toml | analog | DRC, LVS and extraction of ldo_ea, ldo_bias and ldo_miller, the amplifier's DC gain (at least 60 dB) loaded by the pass device and the Miller network, the rules of ldo_ea, and the planted layout fault of the input pair's well |
+| signoff/ldo_bias.toml | analog | DRC, LVS and extraction of ldo_bias, ldo_ea and ldo_miller, the least headroom of the sinks and loads that vcn and vcp bias through a step of the amplifier's branch currents, and the rules of ldo_bias |
+| signoff/ldo_pass.toml | analog | DRC, LVS and the merged extraction of ldo_pass, its dropout at 10 mA with the gate at 0.4 V and 2.7 V at its source (at most 300 mV, at -40 C and 125 C at every corner), its rules, and the planted finger-width fault |
+| signoff/ldo_miller.toml | analog | DRC, LVS and extraction of ldo_miller and ldo_cout, the Miller network's zero 1/(2π·Rz·Cc) from an AC testbench (within the 1.8685 to 2.7059 MHz that the loop rows were signed off with), its rules, and the planted Miller-unit fault |
+| signoff/ldo_cout.toml | analog | DRC, LVS and extraction of ldo_cout, its capacitance at 1 MHz at the slow corner (at least the 109.97 pF of the schematic there), and its rules |
+| signoff/ldo_divider.toml | analog | DRC, LVS and extraction of ldo_divider, the largest step between adjacent taps (at most 0.5 % of the tap voltage, also with 8 mismatch samples), its rules, and the planted layout fault of a tap taken from the wrong unit |
+| signoff/ldo_trim_mux.toml | analog | DRC, LVS and the merged extraction of ldo_trim_mux with the drawn divider, the path resistance from the selected tap to FB at 2.7 V (at most 3 kOhm over codes 0, 1, 7, 15, 16, 24, 30 and 31), and its rules |
 
-The rules testbench of each analog configuration runs layout/rules.py on the cell's GDS. The script measures the largest distance from N+ Activ outside NWell to a contacted substrate tie, which the kit's rule LU.b limits to 20 um, and counts the pairs of facing lines that break the wide-metal spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. Its figures do not depend on the corner. You can run it on any GDS with one top cell, for example `$PYTHON_EXE layout/rules.py build/gds/ldo_ea.gds`, and it is tested by tests/rules.test on layouts drawn by tests/cases/rules_cases.py.
+The rules testbench of each analog configuration runs layout/rules.py on the cell's GDS. The script measures the largest distance from N+ Activ outside NWell to a contacted substrate tie, which the kit's rule LU.b limits to 20 um, and counts the pairs of facing lines that break the wide-metal spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. ldo_pass, ldo_miller, ldo_cout and ldo_divider have no N+ Activ outside NWell, so their configurations run it with `--no-nplus`, which prints that area in place of the distance, and hold the area to zero. Its figures do not depend on the corner. You can run it on any GDS with one top cell, for example `$PYTHON_EXE layout/rules.py build/gds/ldo_ea.gds`, and it is tested by tests/rules.test on layouts drawn by tests/cases/rules_cases.py.
 
-The testbenches of the two analog configurations take the pass device, the Miller network and the output capacitor from benches/passload.inc, which holds the PDK's devices at the sizes of ldo_pass, spice/ldo.spice and ldo_cout. Every cell of those testbenches is then drawn, and no ideal source stands between blocks.
+The testbenches of ldo_ea.toml and ldo_bias.toml take the Miller network from the drawn ldo_miller, and the pass device and the output capacitor from benches/passload.inc, which holds the PDK's devices at the sizes of ldo_pass and ldo_cout, so no ideal source stands between blocks.
 
 While you work on a block, run one testbench at one corner, for example `signoff sim signoff/ldo.toml loadstep --corner tt -j 2`.
 

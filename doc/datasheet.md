@@ -6,13 +6,39 @@ LieTrimLdo is a linear regulator hard macro for IHP SG13G2. It supplies a 1.2 V 
 
 A common-source sg13_hv PMOS of 1200 um by 0.5 um passes the load current from VIN to VOUT. A folded-cascode error amplifier with a PMOS input pair compares the divided output on FB with the 0.6 V reference and drives the pass device's gate (VG). A Miller capacitor of 9 pF in series with 8 kOhm from VG to VOUT sets the loop's crossover near 3 MHz. The feedback divider is a 30 kOhm rppd string whose 32 taps near its midpoint are selected by a 5-level NMOS switch tree, so each code moves the output by at most 0.46%.
 
-The bias network takes the host's 5 uA and builds wide-swing cascode mirrors with their own cascode bias generators. Small clamp capacitors on the cascode source nodes keep every mirror in saturation through a full load step. The mirrors are sized by Pelgrom area, so their current mismatch stays within what the trim takes up. A start-up hold keeps VG at VIN and the amplifier's NMOS cascodes off until IBIAS flows and VIN is high enough for the trim switches to pass FB.
+The bias network takes the host's 5 uA and builds wide-swing cascode mirrors with their own cascode bias generators. Their margins keep every mirror of the amplifier in saturation through a 0.1 to 10 mA load step with 1 us edges at every corner, with mismatch. The mirrors are sized by Pelgrom area, so their current mismatch stays within what the trim takes up. A start-up hold keeps VG at VIN and the amplifier's NMOS cascodes off until IBIAS flows and VIN is high enough for the trim switches to pass FB.
 
-Every device is sg13_hv. The error amplifier and its bias (ldo_ea, ldo_bias) are drawn in Magic and are simulated extracted in every result below. The pass device, divider, trim multiplexer, hold and output capacitor are schematics with estimated wire loads.
+Small MIM clamp capacitors sit on the amplifier's cascode source nodes, each to its own rail (0.49 pF on the tail cascode, 0.15 pF on each folding node, 0.22 pF on each load cascode). Note what they do not do. Measured with and without them at the fast corner with mismatch, they change no mirror's headroom by more than the spread of the samples, through load edges from 1 us to 100 ns, a 100 ns supply step from 3.6 to 2.7 V and supply glitches with 1 ns edges. A clamp within the folding pole's budget holds its node for about a nanosecond, while a load edge faster than about 1 us makes a folded branch slew and lose its current for 40 to 250 ns, and larger clamps made the headroom worse. The mirrors leave saturation on such faster edges with or without the clamps. The measurements are in runs/clamps.md.
 
-| ldo_ea, 31,883 um² | ldo_bias, 4,347 um² |
-|---|---|
-| ![ldo_ea](layout/ldo_ea.png) | ![ldo_bias](layout/ldo_bias.png) |
+Every device is sg13_hv. Every leaf but the start-up hold is drawn in Magic and simulated extracted in every result below. The hold is a schematic with estimated wire loads.
+
+| ldo_pass, 2,525 um² | ldo_ea, 31,883 um² | ldo_bias, 4,347 um² |
+|---|---|---|
+| ![ldo_pass](layout/ldo_pass.png) | ![ldo_ea](layout/ldo_ea.png) | ![ldo_bias](layout/ldo_bias.png) |
+
+| ldo_miller, 8,625 um² | ldo_divider, 7,312 um² | ldo_trim_mux, 34,612 um² |
+|---|---|---|
+| ![ldo_miller](layout/ldo_miller.png) | ![ldo_divider](layout/ldo_divider.png) | ![ldo_trim_mux](layout/ldo_trim_mux.png) |
+
+| ldo_cout, 74,427 um² |
+|---|
+| ![ldo_cout](layout/ldo_cout.png) |
+
+The pictures are drawn by `make layout-png` from the GDS that `make layout` writes.
+
+### Pass-device straps
+
+Extraction is capacitance only, so the resistance of the pass device's straps is not in the simulated dropout. From the PDK's sheet resistances at 25 C (SG13G2 Process Specification, section 2.13) and the drawn geometry, the path from the VIN label to a finger is 175 mOhm on average and 318 mOhm to the farthest finger, and the path from a finger to the VOUT label 175 mOhm on average and 310 mOhm at the farthest. With the 10 mA spread over the 120 fingers, each side acts as about 36 mOhm in series, so the straps add 0.72 mV to the dropout at 25 C and 0.97 mV at 125 C, beside the 69.6 mV of the dropout row.
+
+The PDK gives current-density limits for 11 years at 105 C only (SG13G2 Process Specification, section 2.15). The straps were held to half of those limits at 125 C, which covers Black's law with a current exponent of 2 and an activation energy up to 0.9 eV. That halving is the design's own assumption.
+
+| Part at 10 mA | Current density | Limit held to |
+|---|---|---|
+| row straps, Metal3 and Metal4 (4.57 um) | 0.27 mA/um | 1 mA/um |
+| buses with all 10 mA at one end, TopMetal1 (6 um) | 1.03 mA/um | 7.5 mA/um |
+| buses with all 10 mA at one end, Metal3 to Metal5 (6 um) | 0.21 mA/um | 1 mA/um |
+| finger strips, Metal1 0.3 um and Metal2 0.2 um | 0.17 mA at most | 0.18 mA (Metal1), 0.3 mA (Metal2) |
+| Via2, 11 cuts a strip | 15 uA a cut | 0.2 mA a cut |
 
 ## Pins
 
