@@ -48,10 +48,15 @@ build/gds/%.gds: layout/%.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py $@
 
 # Netlists of ldo_pass and ldo_trim_mux with their fingers merged, which every
-# simulation of them uses
-# signoff extract refuses to run while the merged netlist that it names is
-# missing, so merged= is passed to have Magic's own netlist written first.
-MERGED := $(addprefix build/extracted/,$(addsuffix _merged.spice,ldo_pass ldo_trim_mux))
+# simulation of them uses, and of ldo_ea, which signoff/ldo.toml uses
+# signoff extract refuses to run while the merged netlist that a configuration
+# names is missing, so merged= is passed to have Magic's own netlist written
+# first. ldo_ea's own configuration names no merged netlist.
+MERGED := $(addprefix build/extracted/,$(addsuffix _merged.spice,ldo_pass ldo_trim_mux ldo_ea))
+
+build/extracted/ldo_ea_merged.spice: build/gds/ldo_ea.gds $(NETLIST)/ldo_ea.spice layout/merge_fingers.tcl
+	signoff extract signoff/ldo_ea.toml ldo_ea
+	$(TCLSH) layout/merge_fingers.tcl build/extracted/ldo_ea.spice $@
 
 build/extracted/%_merged.spice: build/gds/%.gds $(NETLIST)/%.spice layout/merge_fingers.tcl
 	signoff extract -D merged= signoff/$*.toml $*
