@@ -32,3 +32,17 @@ The 16 MIM units extract at 110.1 pF at the slow corner, against 110.0 pF on the
 ## ldo_miller
 
 The drawn network puts 59 fF from vz to the substrate under the bottom plates and 16 fF on VG from the top plates' strap. The zero is 1.870 MHz at slow with the shorter Rz, where the schematic at 30.5 um gave 1.8685 MHz. The undershoot rose by another 1.7 mV and the cold phase margin fell by 0.8 degrees.
+
+## ldo_trim_mux
+
+Magic extracts each two-finger switch as two devices, 228 in all, which made the trimrange testbench about a fifth slower than with the schematic. The multiplexer is simulated on build/extracted/ldo_trim_mux_merged.spice, in which layout/merge_fingers.tcl joins the two fingers of each switch (166 devices), and which gave the same trim figures as Magic's netlist: 6.0534, 6.4523 and 0.4606 % at tt against 6.0586, 6.4466 and 0.4573 % with the schematic (`signoff sim signoff/ldo.toml trimrange --corner tt`). The path from the selected tap to FB is 2.309 kOhm at slow (trimpins testbench), against 2.301 kOhm with the multiplexer's schematic.
+
+## ldo_divider with its capacitors to ground
+
+The first whole run with the multiplexer extracted stopped nine transients on a time step too small (doc/failures/timestep-with-extracted-divider.md). Magic gives each rppd body of the divider a net of its own that only capacitors reach, and those 260 floating nets coupled the taps and VSENSE to one another. With every capacitor of the divider moved to ground on its own nets (layout/ground_couplings.tcl), each tap keeps its whole capacitance and every run passed.
+
+The undershoot at slow and 125 C rose from 131.1 to 135.1 mV, and the cold phase margin fell from 61.9 to 60.1 degrees. The floating body nets had coupled VSENSE to the taps, a small feed-forward capacitor across the upper half of the string that sped the loop's answer to a fast VOUT move. A resistor body is tied to its own terminals through its resistance, not left floating, so the coupling path through it is an artefact of the extraction, and the higher undershoot is the figure that the macro is held to.
+
+## ldo_ea merged
+
+The amplifier's 99 extracted fingers merge into its 18 devices (build/extracted/ldo_ea_merged.spice), and signoff/ldo.toml simulates that netlist. Its own configuration, signoff/ldo_ea.toml, still signs it off on Magic's netlist. At tt the trimrange and loadstep figures (five settings) agreed with Magic's netlist to 0.01 mV and 0.0001 %, and at slow and 125 C the undershoot was 135.05 mV against 135.06 mV, while the two testbenches took 389 s of CPU against 521 s.
