@@ -6,12 +6,13 @@ cd "$(dirname "$0")/.."
 passed=0
 failed=0
 
-# Run one step and count it
+# Run one step, time it and count it
 step() {
     local name=$1
     shift
     echo "tests: $name"
-    if "$@"; then
+    local TIMEFORMAT="tests: $name took %0R s wall and %0U s user, %0S s system CPU"
+    if time "$@"; then
         passed=$((passed + 1))
         echo "tests: $name passed"
     else
