@@ -91,15 +91,31 @@ proc model::simulate {folder name text expected} {
 # macro needs a slow transient for it. The deck's netlist runs alone, its
 # node voltages are written with wrnodev, and the deck then starts from
 # them as .nodeset lines, which its own operating point confirms.
-proc model::settle {folder name text control} {
+# Each entry of controls is a list of control lines to try, in order, until
+# one finds the operating point.
+proc model::settle {folder name text controls} {
     set netlist [string range $text 0 [expr {[string first "\n.control" $text] - 1}]]
     if {$netlist eq ""} {
         error "the $name deck has no control section"
     }
     set nodes [file join $folder $name.ic]
     file delete $nodes
-    simulate $folder ${name}_op [join [list $netlist ".control" {*}$control "op" \
-        "wrnodev $name.ic" "echo \"model: nodes = 1\"" ".endc" ".end"] \n] nodes
+    set tried 0
+    foreach control $controls {
+        if {$tried > 0} {
+            say "$name operating point: trying [join $control {; }]"
+        }
+        incr tried
+        if {![catch {simulate $folder ${name}_op [join [list $netlist ".control" {*}$control "op" \
+                "wrnodev $name.ic" "echo \"model: nodes = 1\"" ".endc" ".end"] \n] nodes} message]} {
+            break
+        }
+        say "$name operating point: $message"
+        file delete $nodes
+        if {$tried == [llength $controls]} {
+            error $message
+        }
+    }
     if {![file readable $nodes]} {
         error "the $name deck wrote no node voltages"
     }
@@ -483,15 +499,17 @@ proc model::compare {header netlist top folder vdd load} {
 
     say "macro on transistors at $vdd V and [expr {$load * 1e3}] mA"
     set deck [settle $folder macro [macroDeck $header $netlist $top $vdd $load] \
-        [list ".include [file join $::model::root benches optran.inc]"]]
+        [list [list ".include [file join $::model::root benches optran.inc]"]]]
     set macro [simulate $folder macro $deck {vg0 vout0 fb0 vin0 psrr}]
     set operating [dict filter $macro key vg0 vout0 fb0 vin0]
     say "operating point VG [format %.4f [dict get $macro vg0]] V,\
         VOUT [format %.4f [dict get $macro vout0]] V, FB [format %.4f [dict get $macro fb0]] V"
 
     say "blocks at that operating point"
+    # Try other steps of the ramp where one stops on a step too small, as 10 ns
+    # did at slow, -40 C and 3.6 V with the amplifier merged
     set deck [settle $folder blocks [blocksDeck $header $netlist $top $vdd $operating] \
-        [list "optran 1 0 0 10n 60u 20u"]]
+        {{{optran 1 0 0 10n 60u 20u}} {{optran 1 0 0 5n 60u 20u}} {{optran 1 0 0 20n 60u 20u}}}]
     set blocks [simulate $folder blocks $deck [blockValues]]
     set parameters [parameters $blocks $operating $load]
     dict for {name value} $parameters {

@@ -289,7 +289,20 @@ proc bench::readOutput {code} {
 
     if {$running} {
         setCode $code
-        set reading [settle $codeSettle]
+
+        # Power up again with the code already set where the transient stops
+        # on a step too small after the pins change. A change of several pins
+        # at once did so at slow, -40 C with the whole macro extracted, while
+        # the switch tree passed between codes.
+        if {[catch {settle $codeSettle} message]} {
+            if {![string match "*Timestep too small*" $message]} {
+                error $message
+            }
+            say "the transient stopped on a step too small after code $code was set, powering up again at that code"
+            set reading [powerUp $trimSupply $trimTemperature $trimLoad $code]
+        } else {
+            set reading $message
+        }
     } else {
         set reading [powerUp $trimSupply $trimTemperature $trimLoad $code]
     }
