@@ -46,7 +46,7 @@ Each drawn leaf has a short Magic script in layout/ that places the PDK's device
 
 Every port, and every cascode source and mirror drain of the amplifier (ts, tail, f1, f2, d1, l1, l2), carries a label in the top cell, so testbenches probe the same nets on the schematic and on the extracted netlist. Every N+ area outside a well lies within 20 um of a substrate tie (LU.b).
 
-Magic extracts one device for each finger, so the pass device comes out as 120 PSP instances and each two-finger switch of the multiplexer as two. layout/merge_fingers.tcl merges identical fingers (same model, length, finger width and nets) into one device with ng and the summed width and junction areas and perimeters, and keeps every capacitor. `make layout` writes build/extracted/ldo_pass_merged.spice and ldo_trim_mux_merged.spice, and both the cells' own configurations and signoff/ldo.toml simulate those netlists through signoff's `extracted` key. The merged pass device gives the same drain current (14.660 mA) and gate capacitance (2.269 pF) as the 120 fingers at tt, and the merged multiplexer the same trim figures as Magic's netlist, at about four fifths of the run time. tests/merge.test checks the merge on small netlists.
+Magic extracts one device for each finger, so the pass device comes out as 120 PSP instances, the amplifier as 99 and each two-finger switch of the multiplexer as two. layout/merge_fingers.tcl merges identical fingers (same model, length, finger width and nets) into one device with ng and the summed width and junction areas and perimeters, and keeps every capacitor. `make layout` writes build/extracted/ldo_pass_merged.spice, ldo_ea_merged.spice and ldo_trim_mux_merged.spice. The pass device and the multiplexer are signed off and simulated on theirs through signoff's `extracted` key, and signoff/ldo.toml simulates the amplifier on its merged netlist too, while signoff/ldo_ea.toml signs the amplifier off on Magic's. The merged pass device gives the same drain current (14.660 mA) and gate capacitance (2.269 pF) as the 120 fingers at tt, and the merged multiplexer and amplifier give the same trim and load-step figures as Magic's netlists, in about three quarters of the CPU time (runs/extraction.md). tests/merge.test checks the merge on small netlists.
 
 Magic gives each rppd body of the divider a net of its own that only capacitors reach, 260 floating nets coupled to the taps. layout/ground_couplings.tcl moves every capacitor of the divider's extraction to ground on its own nets, so each tap keeps its whole capacitance, and signoff/ldo.toml simulates that netlist (build/extracted/ldo_divider_grounded.spice). The taps are held by the string at 7.5 kOhm or less, so the couplings it removes act only above 1 GHz. With Magic's netlist, transients of the whole macro stopped on a time step too small (doc/failures/timestep-with-extracted-divider.md). tests/ground.test checks the move.
 
