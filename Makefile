@@ -13,7 +13,7 @@ LAYOUTS := ldo_ea ldo_bias ldo_pass ldo_divider ldo_trim_mux ldo_cout ldo_miller
 GDS := $(addprefix build/gds/,$(addsuffix .gds,$(LAYOUTS)))
 PNGS := $(addprefix doc/layout/,$(addsuffix .png,$(LAYOUTS)))
 
-.PHONY: all netlists schematics layout layout-png model records sim test test-trim signoff clean curves curves-sim plotvenv
+.PHONY: all netlists schematics gds layout layout-png model records sim test test-trim signoff clean curves curves-sim plotvenv
 
 all: netlists layout model
 
@@ -67,6 +67,11 @@ build/extracted/%_merged.spice: build/gds/%.gds $(NETLIST)/%.spice layout/merge_
 build/extracted/ldo_divider_grounded.spice: build/gds/ldo_divider.gds $(NETLIST)/ldo_divider.spice layout/ground_couplings.tcl
 	signoff extract signoff/ldo_divider.toml ldo_divider
 	$(TCLSH) layout/ground_couplings.tcl build/extracted/ldo_divider.spice $@
+
+# The drawn leaves alone. A planted layout fault is built with this target,
+# because the extractions of the layout target run LVS and stop on the fault
+# before signoff can judge it.
+gds: $(GDS)
 
 layout: $(GDS) $(MERGED) build/extracted/ldo_divider_grounded.spice
 
