@@ -3,6 +3,8 @@
 import math
 import re
 import sys
+import textwrap
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -11,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 DPI = 100
-EXTRACTED = "transistors, ldo_ea and ldo_bias extracted (capacitance only)"
+CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "ldo.toml"
 SCHEMATIC = "transistors, every block a schematic"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -85,16 +87,31 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def caption(figure, runs, commit):
+def extracted_netlist():
+    """Name the cells that signoff/ldo.toml simulates from their layouts."""
+    config = tomllib.loads(CONFIG.read_text())
+    drawn = [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
+    others = [name for name in config["library"]["cells"] if name not in drawn]
+    if not drawn:
+        return "transistors, every block a schematic"
+    text = f"transistors, {', '.join(drawn)} extracted (capacitance only)"
+    if others:
+        text += f", {', '.join(others)} schematic"
+    return text
+
+
+def caption(runs, commit):
+    """The commands of the runs, then the netlist and commit, wrapped to the picture's width."""
     lines = [run.command for run in runs]
-    netlist = SCHEMATIC if any("--schematic" in run.command for run in runs) else EXTRACTED
-    lines.append(f"Netlist: {netlist}. Commit {commit}.")
+    netlist = SCHEMATIC if any("--schematic" in run.command for run in runs) else extracted_netlist()
+    lines += textwrap.wrap(f"Netlist: {netlist}. Commit {commit}.", 95)
+    return lines
+
+
+def save(figure, runs, commit, output, name):
+    lines = caption(runs, commit)
+    figure.tight_layout(rect=(0, 0.035 * (len(lines) + 1), 1, 1))
     figure.text(0.01, 0.01, "\n".join(lines), fontsize=7, family="monospace", va="bottom", ha="left")
-
-
-def save(figure, runs, commit, output, name, lines):
-    figure.tight_layout(rect=(0, 0.035 * (lines + 1), 1, 1))
-    caption(figure, runs, commit)
     path = output / name
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
@@ -139,7 +156,7 @@ def draw_psrr(curves, output, commit):
     axes.set_title("Supply rejection at tt (3.3 V, 25 C)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
-    save(figure, runs, commit, output, "psrr.png", 3)
+    save(figure, runs, commit, output, "psrr.png")
 
 
 def draw_loop(curves, output, commit):
@@ -180,7 +197,7 @@ def draw_loop(curves, output, commit):
     phase_axes.set_xlim(1e3, 1e8)
     for axes in (gain_axes, phase_axes):
         axes.grid(True, which="both", alpha=0.3)
-    save(figure, runs, commit, output, "loop.png", 3)
+    save(figure, runs, commit, output, "loop.png")
 
 
 def step_source(run):
@@ -246,7 +263,7 @@ def draw_loadstep(curves, output, commit):
         "for undershoot (slow, 125 C) and for the peak (fast, 125 C)",
         fontsize=11,
     )
-    save(figure, runs, commit, output, "loadstep.png", 3)
+    save(figure, runs, commit, output, "loadstep.png")
 
 
 def draw_trimrange(curves, output, commit):
@@ -272,7 +289,7 @@ def draw_trimrange(curves, output, commit):
     axes.grid(True, alpha=0.3)
     axes.legend()
     print(f"curves: trim codes read {outputs[0]:.4f} to {outputs[31]:.4f} V")
-    save(figure, [run], commit, output, "trimrange.png", 2)
+    save(figure, [run], commit, output, "trimrange.png")
 
 
 def draw_startup(curves, output, commit):
@@ -287,7 +304,7 @@ def draw_startup(curves, output, commit):
     axes.set_title("Power-up at tt with supply, reference and bias ramped in 10 us")
     axes.grid(True, alpha=0.3)
     axes.legend()
-    save(figure, [run], commit, output, "startup.png", 2)
+    save(figure, [run], commit, output, "startup.png")
 
 
 def draw_powercycle(curves, output, commit):
@@ -306,7 +323,7 @@ def draw_powercycle(curves, output, commit):
     panels[0].set_ylabel("Voltage (V)")
     panels[0].legend()
     figure.suptitle("Power cycles at tt with the reference and bias present, 1 mA")
-    save(figure, [run], commit, output, "powercycle.png", 2)
+    save(figure, [run], commit, output, "powercycle.png")
 
 
 def draw_model(curves, output, commit):
@@ -329,7 +346,7 @@ def draw_model(curves, output, commit):
     impedance_axes.set_ylabel("Output impedance, model (Ohm)")
     impedance_axes.grid(True, which="both", alpha=0.3)
     impedance_axes.legend(fontsize=8)
-    save(figure, runs, commit, output, "model.png", 3)
+    save(figure, runs, commit, output, "model.png")
 
 
 def main():

@@ -30,7 +30,11 @@ load ldo_trim_mux -silent
 snap internal
 units microns
 
-# Paint one rectangle, corners in um
+# The shared procedures, of which ring is used as it stands; rect and via are
+# redefined below, rect to snap every corner to the 5 nm grid
+source [file join [file dirname [info script]] paint.tcl]
+
+# Paint one rectangle, corners in um, snapped to the 5 nm grid
 proc rect {layer x1 y1 x2 y2} {
     box values [s $x1]um [s $y1]um [s $x2]um [s $y2]um
     paint $layer
@@ -96,24 +100,6 @@ proc tiebar {x1 y1 x2 y2} {
         set xc [expr {($x1 + $x2) / 2.0}]
         rect hvpsubdiffcont [expr {$xc - 0.08}] [expr {$y1 + 0.2}] [expr {$xc + 0.08}] [expr {$y2 - 0.2}]
     }
-}
-
-# Draw a tie ring of diffusion with a contact strip and Metal1 over it
-proc ring {diff contact x1 y1 x2 y2} {
-    global ring_width
-    set h [expr {$ring_width / 2.0}]
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $ring_width}] \
-                            $x1 [expr {$y2 - $ring_width}] $x2 $y2 \
-                            $x1 $y1 [expr {$x1 + $ring_width}] $y2 \
-                            [expr {$x2 - $ring_width}] $y1 $x2 $y2] {
-        rect $diff $a $b $c $d
-        rect metal1 $a $b $c $d
-    }
-    set inset [expr {$ring_width + 0.2}]
-    rect $contact [expr {$x1 + $inset}] [expr {$y1 + $h - 0.08}] [expr {$x2 - $inset}] [expr {$y1 + $h + 0.08}]
-    rect $contact [expr {$x1 + $inset}] [expr {$y2 - $h - 0.08}] [expr {$x2 - $inset}] [expr {$y2 - $h + 0.08}]
-    rect $contact [expr {$x1 + $h - 0.08}] [expr {$y1 + $inset}] [expr {$x1 + $h + 0.08}] [expr {$y2 - $inset}]
-    rect $contact [expr {$x2 - $h - 0.08}] [expr {$y1 + $inset}] [expr {$x2 - $h + 0.08}] [expr {$y2 - $inset}]
 }
 
 # Record a terminal of a bus net at x, for the bus extent

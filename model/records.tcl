@@ -129,7 +129,7 @@ proc records::write {folders output command} {
     set header "| | [join [lmap f $frequencies {format %g $f}] { | }] |"
     set rule "|[string repeat ---| [expr {[llength $frequencies] + 1}]]"
     set lines [list "# Model records" "" \
-        "Supply rejection and output impedance of the Verilog-A model (model/ldo.va) from 10 Hz to 100 MHz, with its parameters taken from block runs of the transistors (ldo_ea and ldo_bias extracted, capacitance only) at each setting. The transistor rejection is the whole macro's, from the same run, for comparison. Frequencies are in Hz, rejection in dB and impedance in Ohm." \
+        "Supply rejection and output impedance of the Verilog-A model (model/ldo.va) from 10 Hz to 100 MHz, with its parameters taken from block runs of the transistors (every leaf that signoff/ldo.toml draws extracted, capacitance only, and ldo_hold a schematic) at each setting. The transistor rejection is the whole macro's, from the same run, for comparison. Frequencies are in Hz, rejection in dB and impedance in Ohm." \
         "" "Made by $command." ""]
     set sections {}
     foreach frequency $frequencies {

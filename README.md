@@ -32,7 +32,7 @@ Every block is designed at transistor level on the PDK's sg13_hv devices. Every 
 
 ## Layout
 
-Each drawn leaf has a short Magic script in layout/ that places the PDK's devices from Magic's own device generators and wires them by hand-written coordinates. Four scripts share the rectangle, via and tie-ring procedures of layout/paint.tcl. `make layout` writes the GDS into build/gds, and `make layout-png` (layout/png.py) draws the pictures below from it. Magic writes rppd without its EXTBlock layer, so layout/extblock.py adds it over every resistor body after Magic has written the GDS.
+Each drawn leaf has a short Magic script in layout/ that places the PDK's devices from Magic's own device generators and wires them by hand-written coordinates. Five scripts share the rectangle, via and tie-ring procedures of layout/paint.tcl (ldo_trim_mux takes only the ring and snaps its own rectangles to the 5 nm grid). `make layout` writes the GDS into build/gds, and `make layout-png` (layout/png.py) draws the pictures below from it. Magic writes rppd without its EXTBlock layer, so layout/extblock.py adds it over every resistor body after Magic has written the GDS.
 
 | Cell | Area | What the layout keeps |
 |---|---|---|
@@ -82,54 +82,87 @@ Below the supply at which the hold takes the gate (about 1.09 V at tt, 1.39 V at
 
 ## Results
 
-The table below is build/signoff/ldo/spec/table.md as `signoff run signoff/ldo.toml` wrote it in `bash .ci/run` on a clean clone of commit 816fa87 (2026-12-25), which ended SIGNOFF OPEN: every row is met except loadstep_peak, which is listed in signoff/pending and marked out of reach. In every row ldo_ea and ldo_bias are their extracted layouts (capacitance only), and the other blocks are schematics with estimated wire loads. Because some cells are schematics, signoff words each status as "on the schematic". The model row compares the Verilog-A model, with its parameters taken from block runs of the same netlist, against the whole macro on transistors. "Where" names the corner (tt: 3.3 V, 25 C; slow: ss, 2.7 V, -40 C, wcs resistors and capacitors; fast: ff, 3.6 V, 125 C, bcs) and the settings that gave the worst figure; "sample" marks a mismatch sample.
+The table below is build/signoff/ldo/spec/table.md as `signoff run signoff/ldo.toml` wrote it in `bash .ci/run` on a clean clone of commit 4de1456 (2026-12-26), which ended SIGNOFF OPEN: every row is met except loadstep_peak, which is listed in signoff/pending and marked out of reach. In every row the seven drawn leaves (ldo_pass, ldo_ea, ldo_bias, ldo_miller, ldo_cout, ldo_divider, ldo_trim_mux) are their extracted layouts, capacitance only, and ldo_hold is a schematic with estimated wire loads. signoff words the status of each row whose testbench includes ldo_hold "on the schematic" for that reason, and "met" where the testbench holds drawn leaves only (dropout, the trim pins, the path resistance and the multiplexer's gates). The model row compares the Verilog-A model, with its parameters taken from block runs of the same netlist, against the whole macro on transistors. "Where" names the corner (tt: 3.3 V, 25 C; slow: ss, 2.7 V, -40 C, wcs resistors and capacitors; fast: ff, 3.6 V, 125 C, bcs) and the settings that gave the worst figure; "sample" marks a mismatch sample.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Output after trim at 0.1 and 10 mA over the input and temperature ranges | at least 1.182, at most 1.218 | 1.199 | V | slow temp=125 vdd=3.6 | 1.199 | 1.1994 | met on the schematic |
-| Output after trim with mismatch at 0.1 and 10 mA over the input and temperature ranges | at least 1.182, at most 1.218 | 1.1974 | V | fast temp=125 vdd=3.6 sample 4 | 1.1974 | 1.2016 | met on the schematic |
-| Untrimmed output error at 25 C, 3.3 V and 1 mA, with mismatch | at most 3 | 0.2826 | % | slow temp=-40 vdd=2.7 sample 5 | 0.0704 | 0.2826 | met on the schematic (stretch) |
-| Trim range below the untrimmed output | at least 5 | 6.0545 | % | slow | 6.0545 | 6.0583 | met on the schematic |
-| Trim range above the untrimmed output | at least 5 | 6.4469 | % | tt | 6.4469 | 6.4525 | met on the schematic |
-| Largest output step between adjacent trim codes | at most 0.5 | 0.45966 | % | fast | 0.45743 | 0.45966 | met on the schematic |
-| PSRR at 1 kHz and 10 mA | at least 45 | 62.601 | dB | fast temp=125 | 62.601 | 73.27 | met on the schematic |
-| PSRR at 100 kHz and 10 mA | at least 20 | 25.159 | dB | slow temp=125 | 25.159 | 33.556 | met on the schematic |
-| Undershoot for a 0.1 to 10 mA load step with 1 us edges | at most 150 | 141.5 | mV | slow temp=125 | 78.527 | 141.5 | met on the schematic |
-| Loop phase margin at 0.1 and 10 mA | at least 45 | 59.504 | deg | slow iload=0.0001 temp=-40 | 59.504 | 110.38 | met on the schematic |
-| Pass-device dropout at 10 mA, 2.7 V at its source, gate at 0.4 V | at most 300 | 69.583 | mV | slow | 69.583 | 69.583 | met on the schematic |
+| Output after trim with mismatch at 0.1 and 10 mA over the input and temperature ranges | at least 1.182, at most 1.218 | 1.1977 | V | fast temp=125 vdd=3.6 sample 5 | 1.1977 | 1.2015 | met on the schematic |
+| Untrimmed output error at 25 C, 3.3 V and 1 mA, with mismatch | at most 3 | 0.3251 | % | slow temp=-40 vdd=2.7 sample 8 | 0.0642 | 0.3251 | met on the schematic (stretch) |
+| Trim range below the untrimmed output | at least 5 | 6.0465 | % | slow | 6.0465 | 6.0534 | met on the schematic |
+| Trim range above the untrimmed output | at least 5 | 6.4523 | % | tt | 6.4523 | 6.4604 | met on the schematic |
+| Largest output step between adjacent trim codes | at most 0.5 | 0.46494 | % | slow | 0.46056 | 0.46494 | met on the schematic |
+| PSRR at 1 kHz and 10 mA | at least 45 | 62.606 | dB | fast temp=125 | 62.606 | 73.178 | met on the schematic |
+| PSRR at 100 kHz and 10 mA | at least 20 | 25.144 | dB | slow temp=125 | 25.144 | 33.331 | met on the schematic |
+| Undershoot for a 0.1 to 10 mA load step with 1 us edges | at most 150 | 135.05 | mV | slow temp=125 | 74.769 | 135.05 | met on the schematic |
+| Loop phase margin at 0.1 and 10 mA | at least 45 | 59.55 | deg | fast iload=0.0001 temp=-40 | 59.55 | 108.75 | met on the schematic |
+| Pass-device dropout at 10 mA, 2.7 V at its source, gate at 0.4 V | at most 300 | 69.583 | mV | slow | 69.583 | 69.583 | met |
 | Input current less the load current | at most 120 | 117.29 | uA | tt | 117.27 | 117.29 | met on the schematic |
 | Untrimmed output after power-up at the design centre | at least 1.182, at most 1.218 | 1.1994 | V | tt | 1.1994 | 1.1994 | met on the schematic |
 | Untrimmed output after power-up lies inside the trim range | at least 1.14, at most 1.26 | 1.1992 | V | slow | 1.1992 | 1.1994 | met on the schematic |
-| Model against transistors, PSRR at 100 kHz and 10 mA | at most 3 | 0.023 | dB | fast temp=-40 vdd=3.6 | 0.0176 | 0.023 | met on the schematic |
-| Peak of VOUT during power-up | at most 1.32 | 1.2337 | V | slow | 1.1994 | 1.2337 | met on the schematic |
-| Peak of VOUT after the falling load edge | at most 1.32 | 1.3292 | V | fast | 1.2854 | 1.3292 | missed on the schematic |
-| Least saturation headroom of any mirror device through the load step | at least 0 | 11.991 | mV | fast sample 3 | 11.991 | 39.557 | met on the schematic |
-| Peak of VOUT while the supply rises and falls in 100 us and in 1 ms with the reference and bias present | at most 1.32 | 1.2321 | V | slow | 1.217 | 1.2321 | met on the schematic |
+| Model against transistors, PSRR at 100 kHz and 10 mA | at most 3 | 0.0249 | dB | fast temp=-40 vdd=3.6 | 0.018 | 0.0249 | met on the schematic |
+| Peak of VOUT during power-up | at most 1.32 | 1.2364 | V | slow | 1.1993 | 1.2364 | met on the schematic |
+| Peak of VOUT after the falling load edge | at most 1.32 | 1.3241 | V | fast | 1.2824 | 1.3241 | missed on the schematic |
+| Least saturation headroom of any mirror device through the load step | at least 0 | 13.29 | mV | fast sample 6 | 13.29 | 41.722 | met on the schematic |
+| Peak of VOUT while the supply rises and falls in 100 us and in 1 ms with the reference and bias present | at most 1.32 | 1.2348 | V | slow | 1.2235 | 1.2348 | met on the schematic |
 | Untrimmed output once the supply is up after each ramp | at least 1.14, at most 1.26 | 1.1992 | V | slow | 1.1992 | 1.1994 | met on the schematic |
-| Code read from open trim pins, at power-up and after the tester lets go | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
-| Code read after the tester drives the pins and lets go | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
-| Resistance from the selected tap to FB at the corner supply | at most 3 | 2.3018 | kOhm | slow | 0.98079 | 2.3018 | met on the schematic |
-| Largest gate voltage of any multiplexer device once the supply is up | at most 3.3 | 3.1778 | V | fast | 2.0031 | 3.1778 | met on the schematic |
+| Code read from open trim pins, at power-up and after the tester lets go | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met |
+| Code read after the tester drives the pins and lets go | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met |
+| Resistance from the selected tap to FB at the corner supply | at most 3 | 2.3089 | kOhm | slow | 0.98088 | 2.3089 | met |
+| Largest gate voltage of any multiplexer device once the supply is up | at most 3.3 | 3.185 | V | fast | 2.0143 | 3.185 | met |
 | Largest gate-source or gate-drain voltage of any device in the macro, settled at 1 mA | at most 3.3 | 3.1405 | V | fast | 1.967 | 3.1405 | met on the schematic |
-| Loop phase margin at 0.1 mA with the largest host capacitance allowed on VOUT | at least 45 | 57.412 | deg | fast chost=30p iload=0.0001 temp=-40 | 57.412 | 69.564 | met on the schematic |
-| Undershoot for the 0.1 to 10 mA load step with the largest host capacitance allowed on VOUT | at most 150 | 141.75 | mV | slow chost=30p temp=125 | 78.056 | 141.75 | met on the schematic |
+| Loop phase margin at 0.1 mA with the largest host capacitance allowed on VOUT | at least 45 | 56.297 | deg | fast chost=30p iload=0.0001 temp=-40 | 56.297 | 68.732 | met on the schematic |
+| Undershoot for the 0.1 to 10 mA load step with the largest host capacitance allowed on VOUT | at most 150 | 135.61 | mV | slow chost=30p temp=125 | 74.824 | 135.61 | met on the schematic |
 
-The same CI run signed off both drawn cells. signoff/ldo_ea.toml and signoff/ldo_bias.toml each ended SIGNOFF PASS with zero DRC errors and an LVS match for both cells. With both cells extracted, the amplifier's DC gain is 67.4 dB at its worst (fast) against the 60 dB the design budgets, and the least headroom of the sinks and loads that ldo_bias biases, through a step of the amplifier's branch currents, is 22.6 mV (fast, at least 0 mV). The largest distance from an N+ area to a substrate tie is 13.1 um in ldo_ea and 6.37 um in ldo_bias (LU.b, at most 20 um), and neither cell breaks a wide-metal spacing rule. The planted layout fault (the input pair's well tied to VIN) was caught by LVS. Of the two planted circuit faults, the pass device's width typed as 120 um was caught by the dropout row, and the Miller units typed at 77.4 um, which double Cc, by the 100 kHz PSRR row. That fault moves the model's PSRR with the transistors': at slow, 2.7 V and 125 C, `signoff sim signoff/ldo.toml model --corner slow --at vdd=2.7 --at temp=125` on a copy of 816fa87 with the patch applied gave 19.26 dB from the model and 19.24 dB from the transistors, where the CI run gave 25.17 dB and 25.16 dB without it.
+In the same run signoff noted, for the psrr, loadstep, loop, iq and mirrors testbenches, that an operating point converged only through ngspice's transient fallback, so a node may float or be unsettled. That is how those testbenches find it: direct Newton, gmin and source stepping fail on the whole macro at several corners, so benches/optran.inc has ngspice ramp every source over 20 us and settle for 20 us more. Its comment records VOUT moving less than 30 uV between 40 and 60 us at tt and slow, at 0.1 and 10 mA; that check was not repeated in this run.
 
-The whole CI run took 20.2 minutes wall and 151 CPU minutes on 8 cores. A later CI run of commit 14164fb, which takes the Miller network of the analog testbenches from ldo_miller, gave the same table and the same verdicts in 21.2 minutes wall and 159 CPU minutes. The table gives the time of each testbench of signoff/ldo.toml in that run, from its run folders.
+The same CI run signed off every drawn leaf. Each of the seven analog configurations ended SIGNOFF PASS, with zero DRC errors and an LVS match for every cell that it lists, from its extracted layouts:
+
+| Configuration | Row | Limit | Worst | Where |
+|---|---|---|---|---|
+| ldo_ea.toml | DC gain of the amplifier biased by ldo_bias, at 1 mA | at least 60 dB | 67.4 dB | fast |
+| ldo_bias.toml | least headroom of the amplifier's sinks and loads through a current step | at least 0 mV | 22.7 mV | fast |
+| ldo_pass.toml | dropout of the drawn pass device at 10 mA, 2.7 V at its source, gate at 0.4 V | at most 300 mV | 95.7 mV | slow, 125 C |
+| ldo_miller.toml | zero 1/(2π·Rz·Cc) | 1.8685 to 2.7059 MHz | 1.8699 MHz | slow (2.7039 MHz at fast) |
+| ldo_cout.toml | capacitance at 1 MHz | at least 109.97 pF | 110.13 pF | slow |
+| ldo_divider.toml | largest step between adjacent taps, also with 8 mismatch samples | at most 0.5 % | 0.433 % | slow, sample 2 |
+| ldo_trim_mux.toml | largest path resistance from the selected tap to FB at 2.7 V | at most 3 kOhm | 2.32 kOhm | slow |
+
+The largest distance from an N+ area to a substrate tie is 13.1 um in ldo_ea, 6.37 um in ldo_bias and 12.75 um in ldo_trim_mux (LU.b, at most 20 um), the other four leaves have no N+ Activ outside NWell, and no leaf breaks a wide-metal spacing rule. The drawn areas are 2,525 um² (ldo_pass), 31,883 um² (ldo_ea), 4,347 um² (ldo_bias), 8,625 um² (ldo_miller), 74,427 um² (ldo_cout), 7,312 um² (ldo_divider) and 34,612 um² (ldo_trim_mux). Every planted fault was caught: the input pair's well tied to VIN (ldo_ea) and a divider tap taken from the wrong unit (ldo_divider) by LVS, the pass device's finger width typed as 1 um (120 um over its 120 fingers, in the schematic and the layout) by the dropout rows of ldo_pass.toml and ldo.toml, and four Miller units typed where there are two, which double Cc, by the zero row of ldo_miller.toml and the 100 kHz PSRR row of ldo.toml.
+
+The whole CI run took 18.9 minutes wall and 124.4 CPU minutes (122.9 user, 1.4 system) on 8 cores. Each configuration and step took, from the lines that .ci/run and `make test` print:
+
+| Step | Wall | CPU |
+|---|---|---|
+| `make sim` on the clean clone (netlists, layouts, extractions, start-up at tt) | 108 s | 111 s |
+| trim procedure tests (tcltest, 318 cases) | 15 s | 14 s |
+| signoff/ldo.toml | 939 s | 7,111 s |
+| signoff/ldo_ea.toml | 8 s | 26 s |
+| signoff/ldo_bias.toml | 9 s | 39 s |
+| signoff/ldo_pass.toml | 9 s | 20 s |
+| signoff/ldo_miller.toml | 9 s | 21 s |
+| signoff/ldo_cout.toml | 6 s | 15 s |
+| signoff/ldo_divider.toml | 7 s | 23 s |
+| signoff/ldo_trim_mux.toml | 20 s | 73 s |
+
+The time of each testbench of signoff/ldo.toml in that run, from the first and last file that each run wrote in its run folder (one ngspice thread a run):
 
 | Testbench | Runs | Seconds a run | Minutes in all |
 |---|---|---|---|
-| trim | 108 | 40 | 71.4 |
-| mirrors | 24 | 54 | 21.7 |
-| loadstep | 15 | 64 | 16.0 |
-| loop | 18 | 36 | 10.9 |
-| model | 12 | 48 | 9.7 |
-| startup | 3 | 122 | 6.1 |
-| trimrange | 3 | 83 | 4.2 |
-| powercycle | 3 | 67 | 3.4 |
-| psrr | 6 | 17 | 1.7 |
-| trimpins, gates, iq, dropout | 8 | 22 | 3.0 |
+| trim | 108 | 32 | 57.1 |
+| mirrors | 24 | 41 | 16.3 |
+| loadstep | 15 | 50 | 12.4 |
+| loop | 18 | 28 | 8.5 |
+| model | 12 | 41 | 8.2 |
+| startup | 3 | 84 | 4.2 |
+| trimrange | 3 | 69 | 3.5 |
+| powercycle | 3 | 54 | 2.7 |
+| trimpins | 3 | 29 | 1.4 |
+| psrr | 6 | 14 | 1.4 |
+| gates | 3 | 18 | 0.9 |
+| iq | 1 | 24 | 0.4 |
+| dropout | 1 | below 1 | 0.0 |
+| all 13 testbenches | 200 | | 117.0 |
 
 ## Behavioural model
 
@@ -139,7 +172,7 @@ model/ldo.va is a small-signal Verilog-A model of the loop, compiled by `make mo
 
 ## Curves
 
-The pictures in doc/curves are drawn by `make -j 3 curves`. The target runs the testbenches below with `signoff sim`, one core each, into folders under build/curves, and doc/curves.py then draws each picture from the small text files that the testbenches write into their run folders. The script runs in build/plotvenv, which the target creates with matplotlib from PyPI. Below each picture are the commands of its runs, the netlist (transistors, with ldo_ea and ldo_bias extracted, capacitance only) and the commit of the tree, marked -dirty if the tree had changes. CI does not redraw the pictures, so you commit them after a run.
+The pictures in doc/curves are drawn by `make -j 3 curves`. The target runs the testbenches below with `signoff sim`, one core each, into folders under build/curves, and doc/curves.py then draws each picture from the small text files that the testbenches write into their run folders. The script runs in build/plotvenv, which the target creates with matplotlib from PyPI. Below each picture are the commands of its runs, the netlist (transistors, with the cells that signoff/ldo.toml draws extracted, capacitance only, and ldo_hold a schematic; doc/curves.py reads the list from that file) and the commit of the tree, marked -dirty if the tree had changes. CI does not redraw the pictures, so you commit them after a run.
 
 | Picture | Testbench | Where | What it shows |
 |---|---|---|---|
@@ -151,7 +184,7 @@ The pictures in doc/curves are drawn by `make -j 3 curves`. The target runs the 
 | doc/curves/powercycle.png | powercycle | tt | VIN and VOUT through the 100 us and the 1 ms power cycles |
 | doc/curves/model.png | model | tt, 0.1 and 10 mA | PSRR of the Verilog-A model beside the transistors', and the model's output impedance |
 
-The load step is drawn at the corners of the worst undershoot (slow, 125 C) and the worst peak (fast) in the results table. Row loadstep_peak is judged at each corner's own temperature only, and at slow and 125 C the peak reaches 1.348 V.
+The load step is drawn at the corners of the worst undershoot (slow, 125 C) and the worst peak (fast) in the results table. Row loadstep_peak is judged at each corner's own temperature only, and at slow and 125 C the peak reaches 1.343 V (the run of commit 4de1456 drawn here).
 
 ## Using the project
 
@@ -160,6 +193,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), xschem, Magic,
 | Command | What it does |
 |---|---|
 | `make netlists` | builds the leaf netlists in build/netlist from the xschem schematics |
+| `make gds` | draws the seven drawn leaves with Magic into build/gds and extracts nothing, which is how the planted layout faults are built |
 | `make layout` | draws the seven drawn leaves with Magic into build/gds and writes the merged extractions of ldo_pass and ldo_trim_mux into build/extracted |
 | `make layout-png` | redraws the layout pictures in doc/layout from build/gds |
 | `make model` | compiles model/ldo.va with OpenVAF into build/model/ldo.osdi |
@@ -221,7 +255,7 @@ ldotrim::verify $code                     ;# reads the code again against 1.2 V 
 
 Everything not met is listed in signoff/pending, which CI prints. In short:
 
-- The peak of VOUT after the falling load edge is 1.329 V at the fast corner and 1.348 V at slow and 125 C, above the 1.32 V kept for the 1.2 V devices on the rail. Seven attempts, each with its run, and the analysis that shows the row out of reach within the quiescent-current limit are in runs/loadstep_peak.md, and the row carries `out_of_reach` in signoff/ldo.toml. The analysis of the peak itself is in doc/failures/overshoot-peak-fast.md.
+- The peak of VOUT after the falling load edge is 1.324 V at the fast corner and 1.343 V at ss, 2.7 V and 125 C (not a row setting), with every drawn leaf extracted, above the 1.32 V kept for the 1.2 V devices on the rail. Seven attempts, each with its run, and the analysis that shows the row out of reach within the quiescent-current limit are in runs/loadstep_peak.md, and the row carries `out_of_reach` in signoff/ldo.toml. The analysis of the peak itself is in doc/failures/overshoot-peak-fast.md.
 - While the hold is asserted with IBIAS absent and VIN at 3.6 V, the pass device is off with its gate at VIN and its drain at 0 V, and 14 devices see more than 3.3 V across a gate. The gates testbench judges only the released state. The datasheet tells you to apply IBIAS with VIN.
 
 The design review, with the test or run that covers each finding, is in doc/design_review.rst. Each design failure met so far has a short note in doc/failures/.

@@ -69,39 +69,39 @@ The loop is compensated for the macro's own 100 pF. With 30 pF of host capacitan
 
 ## Results
 
-The figures below come from `signoff run signoff/ldo.toml` in the CI run of commit 816fa87 (a clean clone, `bash .ci/run`, 2026-12-25). In every row the error amplifier and its bias are their extracted layouts (capacitance only), and the other blocks are schematics with estimated wire loads. "Worst" is the worst figure over the corners and the settings that the row names, and "Where" gives the corner (tt: 3.3 V, 25 C; slow: ss, 2.7 V, -40 C, wcs resistors and capacitors; fast: ff, 3.6 V, 125 C, bcs) and the settings that gave it. A row with a sample number ran with 8 fixed-seed mismatch samples.
+The figures below come from `signoff run signoff/ldo.toml` in the CI run of commit 4de1456 (a clean clone, `bash .ci/run`, 2026-12-26). In every row the seven drawn leaves are their extracted layouts (capacitance only), and the start-up hold is a schematic with estimated wire loads; rows whose testbench holds only drawn leaves say so in the last column. "Worst" is the worst figure over the corners and the settings that the row names, and "Where" gives the corner (tt: 3.3 V, 25 C; slow: ss, 2.7 V, -40 C, wcs resistors and capacitors; fast: ff, 3.6 V, 125 C, bcs) and the settings that gave it. A row with a sample number ran with 8 fixed-seed mismatch samples.
 
 | Row | Limit | Worst | Unit | Where | Status | From |
 |---|---|---|---|---|---|---|
-| Output after trim at 0.1 and 10 mA over the input and temperature ranges | at least 1.182, at most 1.218 | 1.199 | V | slow temp=125 vdd=3.6 | met | transistors, core extracted |
-| Output after trim with mismatch at 0.1 and 10 mA over the input and temperature ranges | at least 1.182, at most 1.218 | 1.1974 | V | fast temp=125 vdd=3.6 sample 4 | met | transistors, core extracted |
-| Untrimmed output error at 25 C, 3.3 V and 1 mA, with mismatch | at most 3 | 0.2826 | % | slow temp=-40 vdd=2.7 sample 5 | met (stretch) | transistors, core extracted |
-| Trim range below the untrimmed output | at least 5 | 6.0545 | % | slow | met | transistors, core extracted |
-| Trim range above the untrimmed output | at least 5 | 6.4469 | % | tt | met | transistors, core extracted |
-| Largest output step between adjacent trim codes | at most 0.5 | 0.45966 | % | fast | met | transistors, core extracted |
-| PSRR at 1 kHz and 10 mA | at least 45 | 62.601 | dB | fast temp=125 | met | transistors, core extracted |
-| PSRR at 100 kHz and 10 mA | at least 20 | 25.159 | dB | slow temp=125 | met | transistors, core extracted |
-| Undershoot for a 0.1 to 10 mA load step with 1 us edges | at most 150 | 141.5 | mV | slow temp=125 | met | transistors, core extracted |
-| Loop phase margin at 0.1 and 10 mA | at least 45 | 59.504 | deg | slow iload=0.0001 temp=-40 | met | transistors, core extracted |
-| Pass-device dropout at 10 mA, 2.7 V at its source, gate at 0.4 V | at most 300 | 69.583 | mV | slow | met | transistors, core extracted |
-| Input current less the load current | at most 120 | 117.29 | uA | tt | met | transistors, core extracted |
-| Untrimmed output after power-up at the design centre | at least 1.182, at most 1.218 | 1.1994 | V | tt | met | transistors, core extracted |
-| Untrimmed output after power-up lies inside the trim range | at least 1.14, at most 1.26 | 1.1992 | V | slow | met | transistors, core extracted |
-| Model against transistors, PSRR at 100 kHz and 10 mA | at most 3 | 0.023 | dB | fast temp=-40 vdd=3.6 | met | model and transistors, core extracted |
-| Peak of VOUT during power-up | at most 1.32 | 1.2337 | V | slow | met | transistors, core extracted |
-| Peak of VOUT after the falling load edge | at most 1.32 | 1.3292 | V | fast | missed, out of reach | transistors, core extracted |
-| Least saturation headroom of any mirror device through the load step | at least 0 | 11.991 | mV | fast sample 3 | met | transistors, core extracted |
-| Peak of VOUT while the supply rises and falls in 100 us and in 1 ms with the reference and bias present | at most 1.32 | 1.2321 | V | slow | met | transistors, core extracted |
-| Untrimmed output once the supply is up after each ramp | at least 1.14, at most 1.26 | 1.1992 | V | slow | met | transistors, core extracted |
-| Code read from open trim pins, at power-up and after the tester lets go | at least 16, at most 16 | 16 |  | tt | met | transistors, core extracted |
-| Code read after the tester drives the pins and lets go | at least 16, at most 16 | 16 |  | tt | met | transistors, core extracted |
-| Resistance from the selected tap to FB at the corner supply | at most 3 | 2.3018 | kOhm | slow | met | transistors, core extracted |
-| Largest gate voltage of any multiplexer device once the supply is up | at most 3.3 | 3.1778 | V | fast | met | transistors, core extracted |
-| Largest gate-source or gate-drain voltage of any device in the macro, settled at 1 mA | at most 3.3 | 3.1405 | V | fast | met | transistors, core extracted |
-| Loop phase margin at 0.1 mA with the largest host capacitance allowed on VOUT | at least 45 | 57.412 | deg | fast chost=30p iload=0.0001 temp=-40 | met | transistors, core extracted |
-| Undershoot for the 0.1 to 10 mA load step with the largest host capacitance allowed on VOUT | at most 150 | 141.75 | mV | slow chost=30p temp=125 | met | transistors, core extracted |
+| Output after trim at 0.1 and 10 mA over the input and temperature ranges | at least 1.182, at most 1.218 | 1.199 | V | slow temp=125 vdd=3.6 | met | transistors, every leaf but ldo_hold extracted |
+| Output after trim with mismatch at 0.1 and 10 mA over the input and temperature ranges | at least 1.182, at most 1.218 | 1.1977 | V | fast temp=125 vdd=3.6 sample 5 | met | transistors, every leaf but ldo_hold extracted |
+| Untrimmed output error at 25 C, 3.3 V and 1 mA, with mismatch | at most 3 | 0.3251 | % | slow temp=-40 vdd=2.7 sample 8 | met (stretch) | transistors, every leaf but ldo_hold extracted |
+| Trim range below the untrimmed output | at least 5 | 6.0465 | % | slow | met | transistors, every leaf but ldo_hold extracted |
+| Trim range above the untrimmed output | at least 5 | 6.4523 | % | tt | met | transistors, every leaf but ldo_hold extracted |
+| Largest output step between adjacent trim codes | at most 0.5 | 0.46494 | % | slow | met | transistors, every leaf but ldo_hold extracted |
+| PSRR at 1 kHz and 10 mA | at least 45 | 62.606 | dB | fast temp=125 | met | transistors, every leaf but ldo_hold extracted |
+| PSRR at 100 kHz and 10 mA | at least 20 | 25.144 | dB | slow temp=125 | met | transistors, every leaf but ldo_hold extracted |
+| Undershoot for a 0.1 to 10 mA load step with 1 us edges | at most 150 | 135.05 | mV | slow temp=125 | met | transistors, every leaf but ldo_hold extracted |
+| Loop phase margin at 0.1 and 10 mA | at least 45 | 59.55 | deg | fast iload=0.0001 temp=-40 | met | transistors, every leaf but ldo_hold extracted |
+| Pass-device dropout at 10 mA, 2.7 V at its source, gate at 0.4 V | at most 300 | 69.583 | mV | slow | met | transistors, drawn leaves only, all extracted |
+| Input current less the load current | at most 120 | 117.29 | uA | tt | met | transistors, every leaf but ldo_hold extracted |
+| Untrimmed output after power-up at the design centre | at least 1.182, at most 1.218 | 1.1994 | V | tt | met | transistors, every leaf but ldo_hold extracted |
+| Untrimmed output after power-up lies inside the trim range | at least 1.14, at most 1.26 | 1.1992 | V | slow | met | transistors, every leaf but ldo_hold extracted |
+| Model against transistors, PSRR at 100 kHz and 10 mA | at most 3 | 0.0249 | dB | fast temp=-40 vdd=3.6 | met | model and transistors, every leaf but ldo_hold extracted |
+| Peak of VOUT during power-up | at most 1.32 | 1.2364 | V | slow | met | transistors, every leaf but ldo_hold extracted |
+| Peak of VOUT after the falling load edge | at most 1.32 | 1.3241 | V | fast | missed, out of reach | transistors, every leaf but ldo_hold extracted |
+| Least saturation headroom of any mirror device through the load step | at least 0 | 13.29 | mV | fast sample 6 | met | transistors, every leaf but ldo_hold extracted |
+| Peak of VOUT while the supply rises and falls in 100 us and in 1 ms with the reference and bias present | at most 1.32 | 1.2348 | V | slow | met | transistors, every leaf but ldo_hold extracted |
+| Untrimmed output once the supply is up after each ramp | at least 1.14, at most 1.26 | 1.1992 | V | slow | met | transistors, every leaf but ldo_hold extracted |
+| Code read from open trim pins, at power-up and after the tester lets go | at least 16, at most 16 | 16 |  | tt | met | transistors, drawn leaves only, all extracted |
+| Code read after the tester drives the pins and lets go | at least 16, at most 16 | 16 |  | tt | met | transistors, drawn leaves only, all extracted |
+| Resistance from the selected tap to FB at the corner supply | at most 3 | 2.3089 | kOhm | slow | met | transistors, drawn leaves only, all extracted |
+| Largest gate voltage of any multiplexer device once the supply is up | at most 3.3 | 3.185 | V | fast | met | transistors, drawn leaves only, all extracted |
+| Largest gate-source or gate-drain voltage of any device in the macro, settled at 1 mA | at most 3.3 | 3.1405 | V | fast | met | transistors, every leaf but ldo_hold extracted |
+| Loop phase margin at 0.1 mA with the largest host capacitance allowed on VOUT | at least 45 | 56.297 | deg | fast chost=30p iload=0.0001 temp=-40 | met | transistors, every leaf but ldo_hold extracted |
+| Undershoot for the 0.1 to 10 mA load step with the largest host capacitance allowed on VOUT | at most 150 | 135.61 | mV | slow chost=30p temp=125 | met | transistors, every leaf but ldo_hold extracted |
 
-The output peak after the falling load edge misses its 1.32 V limit at the fast corner, and reaches 1.348 V at slow and 125 C. Three kinds of change were tried (the Miller capacitor, its zero resistor and the pass-device width, in runs/loadstep_peak.md), and each that lowers the peak below 1.32 V costs the cold phase margin or the undershoot, so the row is shown out of reach with its best figure. Circuits on the rail must tolerate this peak for a short time after a fast load release (see the load step curve).
+The output peak after the falling load edge misses its 1.32 V limit at the fast corner (1.324 V), and reaches 1.343 V at ss, 2.7 V and 125 C, which is not a row setting. Three kinds of change were tried (the Miller capacitor, its zero resistor and the pass-device width, in runs/loadstep_peak.md), and each that lowers the peak below 1.32 V costs the cold phase margin or the undershoot, so the row is shown out of reach with its best figure. Circuits on the rail must tolerate this peak for a short time after a fast load release (see the load step curve).
 
 
 ## Trim procedure
@@ -135,7 +135,7 @@ While VIN rises, the start-up hold keeps VG at VIN, so the pass device stays off
 
 When VIN falls, the hold takes the gate again and VOUT falls with the load. Over the 100 us and 1 ms power cycles of the powercycle testbench, VOUT never exceeds 1.32 V.
 
-These levels come from scratch runs of the 1 ms cycle on the schematic. The peaks during power-up and power cycles in the results come from the transistors with the core extracted.
+These levels come from scratch runs of the 1 ms cycle on the schematic. The peaks during power-up and power cycles in the results come from the transistors with every leaf but the hold extracted.
 
 ## Gate rating at 3.6 V
 
@@ -153,15 +153,15 @@ model/ldo.va is a small-signal Verilog-A model of the loop for system simulation
 - the divider ratio beta and its resistance r_div, the source resistance r_fb and capacitance c_fb at FB, and c_out,
 - the supply into FB through the trim multiplexer, as a conductance g_fb_vin and a capacitance c_fb_vin from a rail that follows VIN with the time constant tau_rail.
 
-The model testbench (benches/model.tcl) takes every parameter from block runs of the transistors at the corner, supply and temperature of its run, with the core extracted, and compares the model's PSRR at 100 kHz and 10 mA with the whole macro's. The model row of the results holds the difference to 3 dB over the input and temperature ranges at every corner.
+The model testbench (benches/model.tcl) takes every parameter from block runs of the transistors at the corner, supply and temperature of its run, with every leaf but the hold extracted, and compares the model's PSRR at 100 kHz and 10 mA with the whole macro's. The model row of the results holds the difference to 3 dB over the input and temperature ranges at every corner.
 
 runs/model_records.md gives the model's PSRR and output impedance from 10 Hz to 100 MHz at 0.1, 1 and 10 mA, at each corner and at -40 and 125 C, beside the transistors' PSRR from the same runs (`make records`). The model has no internal poles of the amplifier, so above a few MHz it departs from the transistors.
 
-Over the 18 settings of those records, the model's PSRR lies within 0.7 dB of the transistors' from 10 Hz to 1 MHz, within 6.2 dB at 10 MHz and within 1.6 dB at 100 MHz.
+Over the 18 settings of those records, the model's PSRR lies within 1.0 dB of the transistors' from 10 Hz to 1 MHz, within 6.1 dB at 10 MHz and within 4.0 dB at 100 MHz (`make records` on commit 4de1456).
 
 ## Curves
 
-Every picture names the `signoff sim` runs that made it and the commit that was simulated. They are drawn by `make -j 3 curves` (doc/curves.py). All of them come from the transistors with the core extracted, except model.png, whose solid lines come from the model.
+Every picture names the `signoff sim` runs that made it and the commit that was simulated. They are drawn by `make -j 3 curves` (doc/curves.py). All of them come from the transistors with every leaf but the hold extracted, except model.png, whose solid lines come from the model.
 
 ![Supply rejection](curves/psrr.png)
 

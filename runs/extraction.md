@@ -46,3 +46,7 @@ The undershoot at slow and 125 C rose from 131.1 to 135.1 mV, and the cold phase
 ## ldo_ea merged
 
 The amplifier's 99 extracted fingers merge into its 18 devices (build/extracted/ldo_ea_merged.spice), and signoff/ldo.toml simulates that netlist. Its own configuration, signoff/ldo_ea.toml, still signs it off on Magic's netlist. At tt the trimrange and loadstep figures (five settings) agreed with Magic's netlist to 0.01 mV and 0.0001 %, and at slow and 125 C the undershoot was 135.05 mV against 135.06 mV, while the two testbenches took 389 s of CPU against 521 s.
+
+## The whole run with every drawn leaf extracted
+
+The clean-clone CI run of commit 4de1456 ran every row of signoff/ldo.toml at every corner and setting with the seven drawn leaves extracted (ldo_pass, ldo_ea and ldo_trim_mux merged, ldo_divider with its capacitors to ground) and ldo_hold a schematic. Against the CI run of 816fa87, the rows with the least margin moved as follows: the undershoot from 141.5 to 135.05 mV (slow, 125 C) and with 30 pF of host capacitance from 141.75 to 135.61 mV, the phase margin from 59.50 degrees (slow, -40 C, 0.1 mA) to 59.55 degrees, now at fast, -40 C and 0.1 mA, and with the host capacitance from 57.41 to 56.30 degrees (fast, -40 C), the quiescent current stayed at 117.29 uA (tt), the 100 kHz PSRR went from 25.16 to 25.14 dB (slow, 125 C), the mirrors' least headroom from 11.99 to 13.29 mV (fast, sample 6), and loadstep_peak from 1.329 to 1.324 V (fast), still above its 1.32 V and listed as out of reach. The README's results give the whole table.
