@@ -54,17 +54,17 @@ build/gds/%.gds: layout/%.tcl layout/extblock.py
 # first. ldo_ea's own configuration names no merged netlist.
 MERGED := $(addprefix build/extracted/,$(addsuffix _merged.spice,ldo_pass ldo_trim_mux ldo_ea))
 
-build/extracted/ldo_ea_merged.spice: build/gds/ldo_ea.gds $(NETLIST)/ldo_ea.spice layout/merge_fingers.tcl
+build/extracted/ldo_ea_merged.spice: build/gds/ldo_ea.gds $(NETLIST)/ldo_ea.spice layout/merge_fingers.tcl layout/spice_number.tcl
 	signoff extract signoff/ldo_ea.toml ldo_ea
 	$(TCLSH) layout/merge_fingers.tcl build/extracted/ldo_ea.spice $@
 
-build/extracted/%_merged.spice: build/gds/%.gds $(NETLIST)/%.spice layout/merge_fingers.tcl
+build/extracted/%_merged.spice: build/gds/%.gds $(NETLIST)/%.spice layout/merge_fingers.tcl layout/spice_number.tcl
 	signoff extract -D merged= signoff/$*.toml $*
 	$(TCLSH) layout/merge_fingers.tcl build/extracted/$*.spice $@
 
 # Netlist of ldo_divider with its couplings moved to ground, which every
 # simulation of the macro uses
-build/extracted/ldo_divider_grounded.spice: build/gds/ldo_divider.gds $(NETLIST)/ldo_divider.spice layout/ground_couplings.tcl
+build/extracted/ldo_divider_grounded.spice: build/gds/ldo_divider.gds $(NETLIST)/ldo_divider.spice layout/ground_couplings.tcl layout/spice_number.tcl
 	signoff extract signoff/ldo_divider.toml ldo_divider
 	$(TCLSH) layout/ground_couplings.tcl build/extracted/ldo_divider.spice $@
 

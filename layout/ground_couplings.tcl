@@ -11,27 +11,15 @@
 # fF between two of them acts only above 1 GHz. Magic's 1607 couplings among
 # its 149 nets made every simulation of the macro about a seventh slower.
 
-namespace eval ground {
-    variable scale {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-}
+namespace eval ground {}
 
 proc ground::fail {message} {
     return -code error -errorcode GROUND "ground: $message"
 }
 
 # Read a SPICE number with an optional scale suffix, or fail
-proc ground::number {text where} {
-    variable scale
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} \
-            $text -> mantissa suffix]} {
-        fail "$where: '$text' is not a number"
-    }
-    set value [expr {double($mantissa)}]
-    if {$suffix ne ""} {
-        set value [expr {$value * [dict get $scale [string tolower $suffix]]}]
-    }
-    return $value
-}
+source [file join [file dirname [file normalize [info script]]] spice_number.tcl]
+interp alias {} ::ground::number {} ::spice::number ground
 
 # Rewrite the text of a netlist
 proc ground::rewrite {text ground where} {

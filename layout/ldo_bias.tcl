@@ -54,22 +54,6 @@ proc vwire {layer x y1 y2} {
     rect $layer [expr {$x - 0.1}] [expr {$y1 - 0.15}] [expr {$x + 0.1}] [expr {$y2 + 0.15}]
 }
 
-# Make one cell for each device size
-set count 0
-proc cell_of {type params} {
-    global cells count
-    set key "$type $params"
-    if {![info exists cells($key)]} {
-        set instance tmp[incr count]
-        box 0 0 0 0
-        magic::gencell sg13g2::$type $instance {*}[dict merge [sg13g2::${type}_defaults] $params]
-        set cells($key) [instance list celldef $instance]
-        select cell $instance
-        delete
-    }
-    return $cells($key)
-}
-
 # Width of one unit's diffusion along the row
 proc unit_length {name} {
     global size

@@ -13,7 +13,7 @@ set row_pitch 12.0                    ;# 10 um of diffusion, 2 um for the gate b
 set half_row [expr {($fingers * $pitch + 0.3) / 2.0}]
 set gate_bus_offset 1.2               ;# gate bus centre, outside the diffusion
 set ring_clearance {2.5 2.0}          ;# x and y, diffusion to the inside of the ntap ring
-set tap_width 1.0                     ;# ntap 1 um wide (NBL.a), ptap alike
+set ring_width 1.0                     ;# ntap 1 um wide (NBL.a), ptap alike
 set well_margin 0.62
 set ptap_gap 1.0                      ;# NWell to the ptap ring
 set bus_width 6.0                     ;# VIN and VOUT buses beside the array
@@ -24,12 +24,8 @@ cellname rename (UNNAMED) ldo_pass
 snap internal
 units microns
 
-# Paint one rectangle, corners in um
-proc s {v} {return [format %.3f [expr {round($v * 200) / 200.0}]]}
-proc rect {layer x1 y1 x2 y2} {
-    box values [s $x1]um [s $y1]um [s $x2]um [s $y2]um
-    paint $layer
-}
+# Paint with the shared procedures (rect, ring)
+source [file join [file dirname [info script]] paint.tcl]
 
 # Draw a via stack from metal1 to metal3 centred on a point
 proc via13 {x y} {
@@ -53,24 +49,6 @@ proc place_row {name y} {
     select clear
 }
 
-# Draw a tie ring of diffusion with contacts and metal1 over it
-proc ring {diff contact x1 y1 x2 y2} {
-    global tap_width
-    set h [expr {$tap_width / 2.0}]
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $tap_width}] \
-                            $x1 [expr {$y2 - $tap_width}] $x2 $y2 \
-                            $x1 $y1 [expr {$x1 + $tap_width}] $y2 \
-                            [expr {$x2 - $tap_width}] $y1 $x2 $y2] {
-        rect $diff $a $b $c $d
-        rect metal1 $a $b $c $d
-    }
-    set inset [expr {$tap_width + 0.2}]
-    rect $contact [expr {$x1 + $inset}] [expr {$y1 + $h - 0.08}] [expr {$x2 - $inset}] [expr {$y1 + $h + 0.08}]
-    rect $contact [expr {$x1 + $inset}] [expr {$y2 - $h - 0.08}] [expr {$x2 - $inset}] [expr {$y2 - $h + 0.08}]
-    rect $contact [expr {$x1 + $h - 0.08}] [expr {$y1 + $inset}] [expr {$x1 + $h + 0.08}] [expr {$y2 - $inset}]
-    rect $contact [expr {$x2 - $h - 0.08}] [expr {$y1 + $inset}] [expr {$x2 - $h + 0.08}] [expr {$y2 - $inset}]
-}
-
 # Place the rows
 for {set r 0} {$r < $rows} {incr r} {
     place_row row$r [expr {$r * $row_pitch}]
@@ -80,16 +58,16 @@ set top [expr {($rows - 1) * $row_pitch + $width / 2.0}]
 
 # Outline of the rings and buses
 lassign $ring_clearance cx cy
-set nx1 [expr {-$half_row - $cx - $tap_width}]
-set ny1 [expr {$bottom - $cy - $tap_width}]
-set nx2 [expr {$half_row + $cx + $tap_width}]
-set ny2 [expr {$top + $cy + $tap_width}]
-set px1 [expr {$nx1 - $well_margin - $ptap_gap - $tap_width}]
-set py1 [expr {$ny1 - $well_margin - $ptap_gap - $tap_width}]
-set px2 [expr {$nx2 + $well_margin + $ptap_gap + $tap_width}]
-set py2 [expr {$ny2 + $well_margin + $ptap_gap + $tap_width}]
-set vin_x1 [expr {$nx1 + $tap_width - $bus_width}]
-set vout_x2 [expr {$nx2 - $tap_width + $bus_width}]
+set nx1 [expr {-$half_row - $cx - $ring_width}]
+set ny1 [expr {$bottom - $cy - $ring_width}]
+set nx2 [expr {$half_row + $cx + $ring_width}]
+set ny2 [expr {$top + $cy + $ring_width}]
+set px1 [expr {$nx1 - $well_margin - $ptap_gap - $ring_width}]
+set py1 [expr {$ny1 - $well_margin - $ptap_gap - $ring_width}]
+set px2 [expr {$nx2 + $well_margin + $ptap_gap + $ring_width}]
+set py2 [expr {$ny2 + $well_margin + $ptap_gap + $ring_width}]
+set vin_x1 [expr {$nx1 + $ring_width - $bus_width}]
+set vout_x2 [expr {$nx2 - $ring_width + $bus_width}]
 
 # Gate bars over each row's gate contacts, top and bottom, joined to a
 # Metal2 gate bus at each end of the rows
@@ -176,7 +154,7 @@ foreach {x1 x2} [list $vin_x1 [expr {$vin_x1 + $bus_width}] [expr {$vout_x2 - $b
 ring hvnsubdiff hvnsubdiffcont $nx1 $ny1 $nx2 $ny2
 rect nwell [expr {$nx1 - $well_margin}] [expr {$ny1 - $well_margin}] \
     [expr {$nx2 + $well_margin}] [expr {$ny2 + $well_margin}]
-set x [expr {$nx1 + $tap_width / 2.0}]
+set x [expr {$nx1 + $ring_width / 2.0}]
 for {set y [expr {$ny1 + 2.0}]} {$y < $ny2 - 1.5} {set y [expr {$y + 4.0}]} {
     via13 $x $y
 }

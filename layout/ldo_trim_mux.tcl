@@ -30,24 +30,11 @@ load ldo_trim_mux -silent
 snap internal
 units microns
 
-# The shared procedures, of which ring is used as it stands; rect and via are
-# redefined below, rect to snap every corner to the 5 nm grid
+# Paint with the shared procedures (rect, via, ring, cell_of)
 source [file join [file dirname [info script]] paint.tcl]
 
-# Paint one rectangle, corners in um, snapped to the 5 nm grid
-proc rect {layer x1 y1 x2 y2} {
-    box values [s $x1]um [s $y1]um [s $x2]um [s $y2]um
-    paint $layer
-}
-proc s {v} {return [format %.3f [expr {round($v * 200) / 200.0}]]}
-
-# Draw a via cut centred on a point, with 0.4 um pads
-proc via {type x y} {
-    set n [string index $type end]
-    rect metal$n [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal[expr {$n + 1}] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
+# Every device is made without the generator's guard ring and port labels
+set plain {guard 0 doports 0}
 
 # Draw a Via2 onto a generator's own Metal2 pad, with a Metal3 pad only
 # A full 0.4 um Metal2 pad would come too close to the drain and source
@@ -70,23 +57,6 @@ proc vwire {layer x y1 y2 {w 0.2}} {
 proc hwire {layer y x1 x2 {w 0.4}} {
     if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
     rect $layer [expr {$x1 - 0.2}] [expr {$y - $w / 2.0}] [expr {$x2 + 0.2}] [expr {$y + $w / 2.0}]
-}
-
-# Make one cell for each device size
-set count 0
-proc cell_of {type params} {
-    global cells count
-    set key "$type $params"
-    if {![info exists cells($key)]} {
-        set instance tmp[incr count]
-        box 0 0 0 0
-        magic::gencell sg13g2::$type $instance \
-            {*}[dict merge [sg13g2::${type}_defaults] $params {guard 0 doports 0}]
-        set cells($key) [instance list celldef $instance]
-        select cell $instance
-        delete
-    }
-    return $cells($key)
 }
 
 # Draw a tie bar of substrate diffusion under Metal1
@@ -131,7 +101,7 @@ proc column_x {level} {
 # to the gate line. The
 # gate pads carry no Metal2, which would break the Metal2 area rule.
 proc place_switch {xc y gate_x} {
-    set cell [cell_of sg13_hv_nmos [dict merge $::switch {viagate 0}]]
+    set cell [cell_of sg13_hv_nmos [dict merge $::switch {viagate 0} $::plain]]
     getcell $cell 90 child 0 0 parent [s $xc]um [s $y]um
     foreach side {-1 1} {
         rect metal1 [expr {$xc + $side * 4.115}] [expr {$y - 0.73}] [expr {$xc + $side * 4.325}] [expr {$y + 0.73}]
@@ -239,7 +209,7 @@ foreach {name type w l drain gate source x} $places {
         set direction 1
     }
     set y [expr {$edge - $direction * $w / 2.0}]
-    set cell [cell_of $type [list w $w l $l nf 1]]
+    set cell [cell_of $type [dict merge [list w $w l $l nf 1] $::plain]]
     getcell $cell child 0 0 parent [s $x]um [s $y]um
     set strip [expr {$l / 2.0 + 0.19}]
     hwire metal2 $y [expr {$x - $strip}] [expr {$x - 1.09}] 0.2
@@ -310,7 +280,7 @@ set stack_top $y1
 # to keep the middle of a wide stack within 20 um of a tie.
 proc stack {x y top count w pitch {split 0}} {
     global stack_y buses
-    set cell [cell_of sg13_hv_nmos [list w $w l 40 nf 1]]
+    set cell [cell_of sg13_hv_nmos [dict merge [list w $w l 40 nf 1] $::plain]]
     set strip [expr {$w / 2.0 + 0.075 + 0.145}]
     set xs {}
     for {set i 1} {$i <= $count} {incr i} {

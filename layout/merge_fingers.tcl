@@ -27,7 +27,6 @@
 # The schematic's device (ng = 120) carries the same 160 Ohm.
 
 namespace eval merge {
-    variable scale {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
     variable summed {w as ad ps pd}
 }
 
@@ -36,18 +35,8 @@ proc merge::fail {message} {
 }
 
 # Read a SPICE number with an optional scale suffix, or fail
-proc merge::number {text where} {
-    variable scale
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} \
-            $text -> mantissa suffix]} {
-        fail "$where: '$text' is not a number"
-    }
-    set value [expr {double($mantissa)}]
-    if {$suffix ne ""} {
-        set value [expr {$value * [dict get $scale [string tolower $suffix]]}]
-    }
-    return $value
-}
+source [file join [file dirname [file normalize [info script]]] spice_number.tcl]
+interp alias {} ::merge::number {} ::spice::number merge
 
 proc merge::micro {value} {return "[format %.6g [expr {$value * 1e6}]]u"}
 proc merge::pico {value} {return "[format %.6g [expr {$value * 1e12}]]p"}

@@ -1,8 +1,9 @@
 # Shared painting procedures of the layout scripts
 
-# Paint one rectangle, corners in um
+# Paint one rectangle, corners in um snapped to the 5 nm grid
+proc s {v} {return [format %.3f [expr {round($v * 200) / 200.0}]]}
 proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    box values [s $x1]um [s $y1]um [s $x2]um [s $y2]um
     paint $layer
 }
 
@@ -32,4 +33,20 @@ proc ring {diff contact x1 y1 x2 y2} {
     rect $contact [expr {$x1 + $inset}] [expr {$y2 - $h - 0.08}] [expr {$x2 - $inset}] [expr {$y2 - $h + 0.08}]
     rect $contact [expr {$x1 + $h - 0.08}] [expr {$y1 + $inset}] [expr {$x1 + $h + 0.08}] [expr {$y2 - $inset}]
     rect $contact [expr {$x2 - $h - 0.08}] [expr {$y1 + $inset}] [expr {$x2 - $h + 0.08}] [expr {$y2 - $inset}]
+}
+
+# Make one cell for each device size from the kit's generator, and return it
+set count 0
+proc cell_of {type params} {
+    global cells count
+    set key "$type $params"
+    if {![info exists cells($key)]} {
+        set instance tmp[incr count]
+        box 0 0 0 0
+        magic::gencell sg13g2::$type $instance {*}[dict merge [sg13g2::${type}_defaults] $params]
+        set cells($key) [instance list celldef $instance]
+        select cell $instance
+        delete
+    }
+    return $cells($key)
 }

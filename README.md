@@ -32,7 +32,7 @@ Every block is designed at transistor level on the PDK's sg13_hv devices. Every 
 
 ## Layout
 
-Each drawn leaf has a short Magic script in layout/ that places the PDK's devices from Magic's own device generators and wires them by hand-written coordinates. Five scripts share the rectangle, via and tie-ring procedures of layout/paint.tcl (ldo_trim_mux takes only the ring and snaps its own rectangles to the 5 nm grid). `make layout` writes the GDS into build/gds, and `make layout-png` (layout/png.py) draws the pictures below from it. Magic writes rppd without its EXTBlock layer, so layout/extblock.py adds it over every resistor body after Magic has written the GDS.
+Each drawn leaf has a short Magic script in layout/ that places the PDK's devices from Magic's own device generators and wires them by hand-written coordinates. Every script but ldo_ea.tcl shares the procedures of layout/paint.tcl: a rectangle with its corners snapped to the 5 nm grid, a via, a tie ring and one generated cell for each device size. `make layout` writes the GDS into build/gds, and `make layout-png` (layout/png.py) draws the pictures below from it. Magic writes rppd without its EXTBlock layer, so layout/extblock.py adds it over every resistor body after Magic has written the GDS.
 
 | Cell | Area | What the layout keeps |
 |---|---|---|
