@@ -257,5 +257,6 @@ Everything not met is listed in signoff/pending, which CI prints. In short:
 
 - The peak of VOUT after the falling load edge is 1.324 V at the fast corner and 1.343 V at ss, 2.7 V and 125 C (not a row setting), with every drawn leaf extracted, above the 1.32 V kept for the 1.2 V devices on the rail. Seven attempts, each with its run, and the analysis that shows the row out of reach within the quiescent-current limit are in runs/loadstep_peak.md, and the row carries `out_of_reach` in signoff/ldo.toml. The analysis of the peak itself is in doc/failures/overshoot-peak-fast.md.
 - While the hold is asserted with IBIAS absent and VIN at 3.6 V, the pass device is off with its gate at VIN and its drain at 0 V, and 14 devices see more than 3.3 V across a gate. The gates testbench judges only the released state. The datasheet tells you to apply IBIAS with VIN.
+- Not built yet, and listed as such: the enable mode with its five rows, the drawn start-up hold, the assembled macro with its LEF and its own configuration, and the regulation rows (load and line regulation, line transient, output noise).
 
 The design review, with the test or run that covers each finding, is in doc/design_review.rst. Each design failure met so far has a short note in doc/failures/.
