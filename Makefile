@@ -13,7 +13,8 @@ LAYOUTS := ldo_ea ldo_bias ldo_pass ldo_divider ldo_trim_mux ldo_cout ldo_miller
 GDS := $(addprefix build/gds/,$(addsuffix .gds,$(LAYOUTS)))
 PNGS := $(addprefix doc/layout/,$(addsuffix .png,$(LAYOUTS)))
 
-.PHONY: all netlists schematics gds layout layout-png model records sim test test-trim signoff clean curves curves-sim plotvenv
+.PHONY: all netlists schematics gds layout layout-png model records sim test test-trim signoff clean curves curves-sim plotvenv \
+	gate-caps iq-branches
 
 all: netlists layout model
 
@@ -47,33 +48,38 @@ build/gds/%.gds: layout/%.tcl layout/extblock.py
 	@test -s $@ || { echo "magic wrote no GDS for $*"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
-# Netlists of ldo_pass and ldo_trim_mux with their fingers merged, which every
-# simulation of them uses, and of ldo_ea, which signoff/ldo.toml uses
+# Netlists of every leaf with MOS devices, fingers merged and the gate's
+# overlap kept, which every simulation of them uses
 # signoff extract refuses to run while the merged netlist that a configuration
-# names is missing, so merged= is passed to have Magic's own netlist written
-# first. ldo_ea's own configuration names no merged netlist.
-MERGED := $(addprefix build/extracted/,$(addsuffix _merged.spice,ldo_pass ldo_trim_mux ldo_ea))
+# names is missing, so the variables are passed empty to have Magic's own
+# netlist written first.
+MERGED := $(addprefix build/extracted/,$(addsuffix _merged.spice,ldo_pass ldo_trim_mux ldo_ea ldo_bias))
 
-build/extracted/ldo_ea_merged.spice: build/gds/ldo_ea.gds $(NETLIST)/ldo_ea.spice layout/merge_fingers.tcl layout/spice_number.tcl
-	signoff extract signoff/ldo_ea.toml ldo_ea
-	$(TCLSH) layout/merge_fingers.tcl build/extracted/ldo_ea.spice $@
+build/extracted/ldo_ea_merged.spice build/extracted/ldo_bias_merged.spice: \
+build/extracted/%_merged.spice: build/gds/%.gds $(NETLIST)/%.spice layout/merge_fingers.tcl layout/spice_number.tcl
+	signoff extract -D ea_merged= -D bias_merged= signoff/$*.toml $*
+	$(TCLSH) layout/merge_fingers.tcl build/extracted/$*.spice $@
 
 build/extracted/%_merged.spice: build/gds/%.gds $(NETLIST)/%.spice layout/merge_fingers.tcl layout/spice_number.tcl
 	signoff extract -D merged= signoff/$*.toml $*
 	$(TCLSH) layout/merge_fingers.tcl build/extracted/$*.spice $@
 
-# Netlist of ldo_divider with its couplings moved to ground, which every
-# simulation of the macro uses
-build/extracted/ldo_divider_grounded.spice: build/gds/ldo_divider.gds $(NETLIST)/ldo_divider.spice layout/ground_couplings.tcl layout/spice_number.tcl
+# Netlist of ldo_divider with each resistor body's capacitors split onto the
+# resistor's terminals, which every simulation of the macro uses. Magic's own
+# records of the extraction, kept by signoff extract in its work folder, name
+# each body's resistor.
+DIVIDER_MAGIC := build/signoff/ldo_divider.extract.ldo_divider/cells/ldo_divider
+
+build/extracted/ldo_divider_split.spice: build/gds/ldo_divider.gds $(NETLIST)/ldo_divider.spice layout/split_couplings.tcl layout/spice_number.tcl
 	signoff extract signoff/ldo_divider.toml ldo_divider
-	$(TCLSH) layout/ground_couplings.tcl build/extracted/ldo_divider.spice $@
+	$(TCLSH) layout/split_couplings.tcl build/extracted/ldo_divider.spice $@ $(DIVIDER_MAGIC)/flat.ext $(DIVIDER_MAGIC)/flat.spice
 
 # The drawn leaves alone. A planted layout fault is built with this target,
 # because the extractions of the layout target run LVS and stop on the fault
 # before signoff can judge it.
 gds: $(GDS)
 
-layout: $(GDS) $(MERGED) build/extracted/ldo_divider_grounded.spice
+layout: $(GDS) $(MERGED) build/extracted/ldo_divider_split.spice
 
 # Pictures of the layouts, committed under doc/layout
 doc/layout/%.png: build/gds/%.gds layout/png.py
@@ -161,6 +167,22 @@ curves-sim: $(addprefix $(CURVES)/,$(addsuffix /command,$(CURVE_RUNS)))
 
 curves: curves-sim plotvenv
 	$(PLOTVENV)/bin/python doc/curves.py $(CURVES) doc/curves
+
+# Hand-run testbenches on the netlists as built
+# signoff runs no deck that no row uses, so one testbench of each
+# configuration is run for its header and cells, and benches/handrun.tcl runs
+# the deck behind them with the same models and start-up file.
+HAND := build/hand
+
+gate-caps: netlists layout
+	rm -rf $(HAND)/pass $(HAND)/gate_caps
+	signoff sim signoff/ldo_pass.toml dropout --corner tt --at temp=25 --at vdd=3.3 --out $(HAND)/pass -j 1
+	$(TCLSH) benches/handrun.tcl $(HAND)/pass/spec/dropout/tt_temp_25.0_vdd_3.3 benches/gate_caps.sp $(HAND)/gate_caps
+
+iq-branches: netlists layout
+	rm -rf $(HAND)/iq $(HAND)/iq_branches
+	signoff sim signoff/ldo.toml iq --corner tt --out $(HAND)/iq -j 1
+	$(TCLSH) benches/iq_branches.tcl $(HAND)/iq/spec/iq/tt $(HAND)/iq_branches
 
 test-trim:
 	$(TCLSH) tests/all.tcl

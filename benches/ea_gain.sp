@@ -18,9 +18,9 @@ Rload vout 0 {1.2/iload}
 * gate, Cc and Rz. The AC source in series with INP is the only input. The
 * resistor stays small because MFB pulls INP up with about 30 nA, which
 * must drop only a few mV across it.
-Rtop vout fbdiv 15k
-Rbot fbdiv 0 15k
-Rlp fbdiv fbhold 100k
+Rtop vout fb 15k
+Rbot fb 0 15k
+Rlp fb fbhold 100k
 Clp fbhold 0 1
 Vac inp fbhold dc 0 ac 1
 

@@ -197,7 +197,8 @@ proc model::blockValues {} {
     foreach name {ea_out_low ea_out_high pass_gate_drive pass_gate_high miller_high
             pass_output_low pass_output_high pass_gate_from_output sense_ratio_low
             sense_low sense_high cout_high ea_input_low ea_input_high fb_impedance_low
-            fb_impedance_high ea_supply_low ea_supply_high fb_supply_low fb_supply_high} {
+            fb_impedance_high ea_supply_low ea_supply_high fb_supply_low fb_supply_high
+            ff_from_sense} {
         lappend names ${name}_re ${name}_im
     }
     return $names
@@ -239,10 +240,12 @@ proc model::blocksDeck {header netlist top vdd operating} {
         "Vout_p vout_p 0 dc $vout0 ac 0" \
         "Xpass_p vin_p vg_p vout_p ldo_pass" \
         "" \
-        "* Miller network" \
+        "* Miller network and feed-forward capacitor" \
         "Vg_m vg_m 0 dc $vg0 ac 0" \
         "Vout_m vout_m 0 dc $vout0" \
-        "Xmiller_m vg_m vout_m 0 ldo_miller" \
+        "Vsense_m vsense_m 0 dc $vout0 ac 0" \
+        "Vfb_m fb_m 0 dc $fb0" \
+        "Xmiller_m vg_m vout_m 0 vsense_m fb_m ldo_miller" \
         "" \
         "* divider and trim multiplexer at code 16" \
         "* FB carries the amplifier's input current, because the path resistance" \
@@ -285,14 +288,16 @@ proc model::blocksDeck {header netlist top vdd operating} {
         "alter @Vout_p\[acmag\] = 1" \
         "alter @Vsense_d\[acmag\] = 1" \
         "alter @Vout_c\[acmag\] = 1" \
+        "alter @Vsense_m\[acmag\] = 1" \
         "ac dec 1 $lowFrequency $highFrequency" \
         {*}[complexEchoes [list pass_output_low "i(vout_p)\[$low\]" pass_output_high "i(vout_p)\[$high\]" \
             pass_gate_from_output "i(vg_p)\[$high\]" sense_ratio_low "v(fb_d)\[$low\]" \
             sense_low "i(vsense_d)\[$low\]" sense_high "i(vsense_d)\[$high\]" \
-            cout_high "i(vout_c)\[$high\]"]] \
+            cout_high "i(vout_c)\[$high\]" ff_from_sense "i(vfb_m)\[$high\]"]] \
         "alter @Vout_p\[acmag\] = 0" \
         "alter @Vsense_d\[acmag\] = 0" \
         "alter @Vout_c\[acmag\] = 0" \
+        "alter @Vsense_m\[acmag\] = 0" \
         "" \
         "* drive the amplifier's input, and FB of the multiplexer with 1 A" \
         "alter @Vfb_e\[acmag\] = 1" \
@@ -373,6 +378,7 @@ proc model::parameters {blocks operating load} {
         error "the Miller network reads inductive or open ($millerReactance Ohm)"
     }
     set cc [expr {-1.0 / ($omega * $millerReactance)}]
+    set cFf [expr {[lindex $value(ff_from_sense) 1] / $omega}]
 
     # divider and multiplexer
     set beta [lindex $value(sense_ratio_low) 0]
@@ -406,6 +412,9 @@ proc model::parameters {blocks operating load} {
             error "$name reads $figure, where the circuit gives a positive value"
         }
     }
+    if {$cFf < -1e-15} {
+        error "feed-forward capacitance reads $cFf, below zero"
+    }
     if {$beta >= 1} {
         error "divider ratio reads $beta, not below 1"
     }
@@ -435,6 +444,7 @@ proc model::parameters {blocks operating load} {
         r_fb $rFb \
         c_fb [expr {max($fbCapacitance - $cFbSupply, 0.0) + max($inputCapacitance, 0.0)}] \
         c_fb_vin $cFbSupply \
+        c_ff [expr {max($cFf, 0.0)}] \
         tau_rail $tauRail \
         g_fb_vin $fbSupplyConductance \
         vin0 $vin0 \

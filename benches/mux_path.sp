@@ -64,8 +64,11 @@ let until = 30u
 * Start from zero with uic. Started from an operating point at 0 V supply,
 * the transient stalled with a time step too small at the slow or the fast
 * corner within a few us of a pin edge, whatever the largest step.
+* Steps are held to 5 ns, because with the multiplexer's gate overlap kept
+* (pre_layout=1) the transient stopped on a step too small at vsense 3 us
+* after the change from code 31 to 30 at tt and at fast.
 stop when time > 30u
-tran 20n 110u uic
+tran 20n 110u 0 5n uic
 foreach code 0 1 7 15 31 30 24 16
   if index gt 0
     let rest = $code

@@ -1,7 +1,7 @@
 * Pass device and output capacitor from the kit's devices, and the Miller network
 * The devices have the sizes of ldo_pass and ldo_cout, so that a testbench of a
 * drawn cell loads the amplifier with its real next stage while only drawn cells
-* are cells of that testbench. Nodes vin, vg and vout.
+* are cells of that testbench. Nodes vin, vg, vout and fb.
 XMpass vout vg vin vin sg13_hv_pmos w=1200u l=0.5u ng=120 m=1
 XCout1 vout 0 cap_cmim w=64.5e-6 l=64.5e-6 m=1
 XCout2 vout 0 cap_cmim w=64.5e-6 l=64.5e-6 m=1
@@ -20,5 +20,5 @@ XCout14 vout 0 cap_cmim w=64.5e-6 l=64.5e-6 m=1
 XCout15 vout 0 cap_cmim w=64.5e-6 l=64.5e-6 m=1
 XCout16 vout 0 cap_cmim w=64.5e-6 l=64.5e-6 m=1
 
-* Miller capacitor and its series resistor, from the ldo_miller cell
-Xmiller vg vout 0 ldo_miller
+* Miller network and feed-forward capacitor, from the ldo_miller cell
+Xmiller vg vout 0 vout fb ldo_miller

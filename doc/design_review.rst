@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the regulator was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan at the worst corners and reported only faults they could show. A second reading of the plan and the specification added three cases (S1 to S3). The first circuit and the plan for the drawn core were then reviewed the same way (C1 to C4, D1 to D5), and so were the plans for the whole macro drawn and for the enable mode, with a reading of the released macro (E1 to E5, F1 to F3). The table keeps each finding with the fix taken and the test or run that covers it. Rows of signoff/ldo.toml are named by their row name.
+The plan of the regulator was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan at the worst corners and reported only faults they could show. A second reading of the plan and the specification added three cases (S1 to S3). The first circuit and the plan for the drawn core were then reviewed the same way (C1 to C4, D1 to D5), and so were the plans for the whole macro drawn and for the enable mode, with a reading of the released macro (E1 to E5, F1 to F3). The release with seven drawn leaves was read again as netlists and waveforms and run with the kit's model switch for extracted devices set both ways (G1 to G5), and the changes to the plan that followed were reviewed by reading (H1 to H5). The table keeps each finding with the fix taken and the test or run that covers it. Rows of signoff/ldo.toml are named by their row name.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,53 @@ The plan of the regulator was reviewed before design work by reviewers who had n
      - the specification's technique not shown to work
      - The clamps were measured with and without, and at four times and at about seventy times their size, through load edges of 1 us to 100 ns, a 100 ns supply step and 1 ns supply glitches at the fast corner with 8 samples. Every loss of saturation is a branch that slews for 40 to 250 ns, while a clamp within the folding-pole budget holds its node for about 1 ns, and larger clamps made the margin worse. No edge exists at which the clamps make the difference, so no row or fault was added for one, the clamps stay at their built sizes, and the datasheet says what they do and do not do.
      - runs/clamps.md, row mirror_margin at the 1 us edge
+   * - G1
+     - Every extracted MOS was simulated with the kit's ``pre_layout=0``, which removes the model's gate overlap, while Magic's extraction adds almost none of it back: the merged pass device has 48.7 fF of wiring from VG to VOUT, against 63 fF of gate-drain capacitance with the switch and 204 fF without it at VG = 2.9 V. With the overlap kept the undershoot at ss and 125 C was 153.3 mV against 150 mV, and the cold light-load phase margin fell from 59.6 to 54.3 degrees.
+     - binding row missed once the extraction is honest
+     - layout/merge_fingers.tcl writes ``pre_layout=1`` on every MOS of every merged netlist, and every leaf with MOS devices (ldo_pass, ldo_ea, ldo_bias, ldo_trim_mux) is simulated through signoff's ``extracted`` key on its merged netlist, in signoff/ldo.toml and in its own configuration. The undershoot was recovered by a feed-forward capacitor of 1 pF from VSENSE to FB in ldo_miller (runs/undershoot.md). Failure note "Extracted rows without the gate's overlap capacitance".
+     - tests/merge.test, rows undershoot and undershoot_host, runs/extraction.md
+   * - G2
+     - The same CI run cost 125 CPU minutes on one machine and 204 on another of the same kind, before the enable mode and the assembled macro add rows.
+     - CI cost
+     - Operating points from an initial guess typed into each testbench where it converges at every corner, with the ramp kept as the fallback, and settling that stops once the output is shown settled. Every run still finds its own trim code.
+     - runs/operating_point.md, CI's wall and CPU time in the README
+   * - G3
+     - ldo.toml runs ngspice with KLU, which stops a .noise analysis, so an output-noise row could not run.
+     - a planned row cannot run
+     - For the assembled macro: the noise testbench puts ``option sparse`` in its control section before ``noise``.
+     - row output_noise, with the assembled macro
+   * - G4
+     - The macro has no output current limit. VOUT shorted to ground through 1 Ohm from 1 mA draws 0.13 to 0.24 A from VIN, through straps sized for 10 mA.
+     - a hazard the user must be told of
+     - For the assembled macro: a testbench measures the short-circuit current at the three corners, and the datasheet states it under its absolute ratings with the straps' current density. A current limit is later work.
+     - the datasheet's absolute ratings, with the assembled macro
+   * - G5
+     - Row mirror_margin ran slow only at -40 C, while the load mirror has the least headroom at ss, 2.7 V and 125 C: 0.51 mV over the 8 samples once the gate overlap was kept.
+     - the specification's technique could fail unseen
+     - Row mirror_margin_hot runs the mirrors testbench at slow and 125 C with 8 samples, and each change to the load step was checked against it. With the feed-forward capacitor the least headroom there is MIRROR_HOT.
+     - row mirror_margin_hot
+   * - H1
+     - Making the searches cheaper cannot pay for the rows still to come, because every trim run repeats the same search, and sharing one search for each sample would save the most.
+     - CI cost
+     - Not taken, because testbenches share no results. The operating points and settling are made cheaper (G2), and the budget is measured where CI runs.
+     - CI's wall and CPU time in the README
+   * - H2
+     - Most load-step levers had no room: a narrower pass device and other values of Rz made the undershoot worse, a quarter more tail current cost about 12 degrees of the cold margin, and 2.7 uA of the quiescent limit is free.
+     - binding row without a way back
+     - The feed-forward capacitor was taken. It gave 24 mV of undershoot and 11 to 13 degrees of cold margin, needs no current, and left Cc, Rz and row miller_zero as they were.
+     - rows undershoot, undershoot_host, phase_margin_host, miller_zero; runs/undershoot.md
+   * - H3
+     - Magic's flat extraction of the assembled macro would bring back the divider's 260 floating resistor-body nets, which the leaf's netlist moved to ground, so the macro's row and ldo.toml would stand on different bases and up to 4 mV added by routing would pass unseen.
+     - margin lost unseen
+     - One script splits each rppd body's couplings equally between its resistor's two terminals, for the leaf's netlist now and for the assembled macro's later.
+     - the macro's undershoot row, with the assembled macro
+   * - H4
+     - A predictive trim search that reads code 16, predicts the code and reads its neighbours would drop the check that outputs rise with the code, so a defective part could trim and verify.
+     - a defective part passes the tester
+     - Not taken. The binary search stays, which stops with NOTRISING on such a part.
+     - test search-3.1 of the trim procedure (tests/cases/glitch.txt)
+   * - H5
+     - A feed-forward capacitor sized to put its zero at the crossover (3 to 5 pF) raises the loop gain near 3 MHz, costs 8 to 19 degrees of cold margin, and steers the input pair far enough to empty the load mirror's diode branch.
+     - a met row lost, mirrors out of saturation
+     - The capacitor is 1 pF, with its zero near 8 to 10 MHz, and the mirrors run at ss and 125 C as well (G5).
+     - rows phase_margin, phase_margin_host, mirror_margin_hot

@@ -4,6 +4,7 @@
 set units 2
 set side 54.7
 set rz_size {w 1 l 30.27}
+set ff_side 26.0
 
 # Straps, resistor and ring in um
 # The TopMetal1 strap keeps 2 um from the top plates (TM1.b asks 1.64 um), and
@@ -13,6 +14,7 @@ set strap_width 4.0
 set top_gap 2.0
 set bottom_gap 1.2
 set rz_gap 3.0
+set ff_gap 3.0
 set ring_width 0.5
 set ring_margin 2.0
 
@@ -65,6 +67,24 @@ foreach x $centres {
 }
 rect metal5 -$half_width $vz_low $half_width $vz_high
 
+# Place Cff beside the row, its top plate on FB and its bottom plate on VSENSE
+set ff_half [expr {($ff_side + 1.2) / 2.0}]
+set ff_x [expr {$half_width + $ff_gap + $ff_half}]
+set ff_cell [device cap_cmim [list w $ff_side l $ff_side nx 1 ny 1 wmax 75 lmax 75 guard 0 doports 0]]
+getcell $ff_cell child 0 0 parent ${ff_x}um 0um
+
+# Take the top plate up to an FB pad on TopMetal1
+set fb_low [expr {$ff_half - 0.8 + $top_gap}]
+set fb_high [expr {$fb_low + $strap_width}]
+rect metal6 [expr {$ff_x - 0.82}] [expr {$ff_half - 1.3}] [expr {$ff_x + 0.82}] [expr {$fb_low + 0.5}]
+rect metal6 [expr {$ff_x - $ff_half}] $fb_low [expr {$ff_x + $ff_half}] $fb_high
+
+# Take the bottom plate down to a VSENSE pad on Metal5
+set sense_high [expr {-$ff_half - $bottom_gap}]
+set sense_low [expr {$sense_high - $strap_width}]
+rect metal5 [expr {$ff_x - 0.5}] [expr {$sense_high - 0.5}] [expr {$ff_x + 0.5}] [expr {-$ff_half + 0.5}]
+rect metal5 [expr {$ff_x - $ff_half}] $sense_low [expr {$ff_x + $ff_half}] $sense_high
+
 # Place Rz across, below the vz strap
 set rz_end [expr {[dict get $rz_size l] / 2.0 + 0.24}]
 set rz_y [expr {$vz_low - $rz_gap}]
@@ -88,14 +108,15 @@ rect metal4 [expr {$x - 0.2}] [expr {$rz_y - 1.0}] $vout_right [expr {$rz_y + 1.
 
 # Draw the substrate ring round the capacitors and Rz
 set ring_box [list [expr {-$half_width - $ring_margin}] [expr {$rz_y - 0.7 - $ring_margin}] \
-                   [expr {$half_width + $ring_margin}] [expr {$vg_high + $ring_margin}]]
+                   [expr {$ff_x + $ff_half + $ring_margin}] [expr {$vg_high + $ring_margin}]]
 ring psubdiff psubdiffcont {*}$ring_box
 
 # Label the ports
 set index 0
-foreach net {VG VOUT GND} layer {metal6 metal4 metal1} \
-        x [list 0 [expr {$vout_right - 1.0}] 0] \
-        y [list [expr {($vg_low + $vg_high) / 2.0}] $rz_y [expr {[lindex $ring_box 1] + $ring_width / 2.0}]] {
+foreach net {VG VOUT GND VSENSE FB} layer {metal6 metal4 metal1 metal5 metal6} \
+        x [list 0 [expr {$vout_right - 1.0}] 0 $ff_x $ff_x] \
+        y [list [expr {($vg_low + $vg_high) / 2.0}] $rz_y [expr {[lindex $ring_box 1] + $ring_width / 2.0}] \
+            [expr {($sense_low + $sense_high) / 2.0}] [expr {($fb_low + $fb_high) / 2.0}]] {
     box ${x}um ${y}um ${x}um ${y}um
     label $net c $layer
     port make [incr index]

@@ -7,12 +7,20 @@
 # and the summed w, as, ad, ps and pd. The kit's MOS subcircuits take w as the
 # total width and as, ad, ps, pd as totals when as is given. A finger listed
 # with drain and source the other way round has its as and ad, ps and pd
-# exchanged before they are added. Every other line is written unchanged.
+# exchanged before they are added. Every MOS line is written with
+# pre_layout=1, and every other line is written unchanged.
+#
+# Magic's extraction of this kit adds almost none of the gate's overlap and
+# fringe capacitance, which the kit's pre_layout=0 takes out of the model, so
+# the merged netlists keep the model's own estimate (pre_layout=1). At tt,
+# VIN 3.3 V and VOUT 1.2 V the merged pass device has 63 fF of gate-drain
+# capacitance at VG = 2.9 V with pre_layout=0 and 204 fF with pre_layout=1,
+# against 48.7 fF of extracted wiring from VG to VOUT (runs/extraction.md).
 #
 # Magic's 120 fingers of ldo_pass against the merged device, tt, 25 C,
 # VIN 2.7 V, each figure from ngspice on build/extracted/ldo_pass.spice and
-# ldo_pass_merged.spice, gate and drain capacitance from the imaginary part
-# of the port current at 1 MHz:
+# ldo_pass_merged.spice, both with pre_layout=0 as Magic writes it, gate and
+# drain capacitance from the imaginary part of the port current at 1 MHz:
 #
 #   VG, VOUT        I(VIN), fingers / merged    Cgg (pF)         Cdd (pF)
 #   0.4, 2.6 V      14.660 / 14.660 mA          2.2686 / 2.2686  1.442 / 2.168
@@ -37,6 +45,14 @@ proc merge::fail {message} {
 # Read a SPICE number with an optional scale suffix, or fail
 source [file join [file dirname [file normalize [info script]]] spice_number.tcl]
 interp alias {} ::merge::number {} ::spice::number merge
+
+# Give a MOS line the model's own overlap capacitance
+proc merge::prelayout {line} {
+    if {[regsub -nocase {(\s)pre_layout=\S+} $line {\1pre_layout=1} line] == 0} {
+        append line " pre_layout=1"
+    }
+    return $line
+}
 
 proc merge::micro {value} {return "[format %.6g [expr {$value * 1e6}]]u"}
 proc merge::pico {value} {return "[format %.6g [expr {$value * 1e12}]]p"}
@@ -130,6 +146,8 @@ proc merge::fingers {lines path} {
             lappend output $line
             continue
         }
+        set line [prelayout $line]
+        dict set parameters pre_layout 1
         if {[llength $nets] != 4} {fail "$where: MOS $name has [llength $nets] nets, not 4"}
         incr devices
         foreach key {w l as ad ps pd} {

@@ -1,5 +1,5 @@
 # SPICE numbers, shared by the netlist rewriters merge_fingers.tcl and
-# ground_couplings.tcl
+# split_couplings.tcl
 
 namespace eval spice {
     variable scale {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}

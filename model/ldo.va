@@ -34,6 +34,7 @@ module ldo(VIN, GND, VOUT, VREF);
     parameter real r_fb = 10e3 from (0:inf);
     parameter real c_fb = 0.1e-12 from [0:inf);
     parameter real c_fb_vin = 0.1e-12 from [0:inf);
+    parameter real c_ff = 1e-12 from [0:inf);
     parameter real tau_rail = 1e-6 from [0:inf);
     parameter real g_fb_vin = 0.0;
     parameter real vin0 = 3.3;
@@ -66,6 +67,9 @@ module ldo(VIN, GND, VOUT, VREF);
         I(RAIL, GND) <+ V(RAIL, VIN) + tau_rail * ddt(V(RAIL, GND));
         I(FB, RAIL) <+ c_fb_vin * ddt(V(FB, RAIL));
         I(FB, GND) <+ -g_fb_vin * (V(VIN, GND) - vin0);
+
+        // feed-forward capacitor from the top of the divider
+        I(FB, VOUT) <+ c_ff * ddt(V(FB, VOUT));
 
         // divider load and output capacitor
         I(VOUT, GND) <+ V(VOUT, GND) / r_div;

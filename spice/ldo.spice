@@ -14,8 +14,8 @@ Xea VIN GND FB VREF VG vbn vcn vbp vcp ldo_ea
 * pass device
 Xpass VIN VG VOUT ldo_pass
 
-* Miller capacitor and its series resistor
-Xmiller VG VOUT GND ldo_miller
+* Miller capacitor with its series resistor, and the feed-forward capacitor
+Xmiller VG VOUT GND VSENSE FB ldo_miller
 
 * feedback divider and trim
 Xdivider VSENSE GND tap31 tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16

@@ -37,13 +37,13 @@ proc lines {text prefix} {
 test merge-1.1 {four fingers become one device} -body {
     lassign [merge fingers.spice] status messages text
     list $status [lindex [lines $text X0] 0]
-} -result {0 {X0 VOUT VG VIN VIN sg13_hv_pmos w=40u l=0.5u ng=4 as=10p ad=6p ps=50u pd=46u pre_layout=0}}
+} -result {0 {X0 VOUT VG VIN VIN sg13_hv_pmos w=40u l=0.5u ng=4 as=10p ad=6p ps=50u pd=46u pre_layout=1}}
 
 # Fingers of another length, width or gate keep their own lines
 test merge-1.2 {different fingers are not merged} -body {
     lassign [merge fingers.spice] status messages text
     list [lines $text X4] [lines $text X5] [lines $text X6] [llength [lines $text X]]
-} -result {{{X4 VOUT VG VIN VIN sg13_hv_pmos ad=1p pd=11u as=2p ps=12u w=10u l=1u pre_layout=0}} {{X5 VOUT VB VIN VIN sg13_hv_pmos ad=1p pd=11u as=2p ps=12u w=10u l=0.5u pre_layout=0}} {{X6 VOUT VG VIN VIN sg13_hv_pmos ad=1p pd=11u as=2p ps=12u w=5u l=0.5u pre_layout=0}} 4}
+} -result {{{X4 VOUT VG VIN VIN sg13_hv_pmos ad=1p pd=11u as=2p ps=12u w=10u l=1u pre_layout=1}} {{X5 VOUT VB VIN VIN sg13_hv_pmos ad=1p pd=11u as=2p ps=12u w=10u l=0.5u pre_layout=1}} {{X6 VOUT VG VIN VIN sg13_hv_pmos ad=1p pd=11u as=2p ps=12u w=5u l=0.5u pre_layout=1}} 4}
 
 # Capacitors, resistors and the subcircuit lines stay as they were
 test merge-1.3 {other lines kept} -body {
@@ -55,13 +55,26 @@ test merge-1.3 {other lines kept} -body {
 test merge-1.4 {exchanged finger first} -body {
     lassign [merge swapped_first.spice] status messages text
     list $status [lines $text X]
-} -result {0 {{X2 VOUT VG VIN VIN sg13_hv_pmos w=40u l=0.5u ng=4 as=10p ad=6p ps=50u pd=46u pre_layout=0}}}
+} -result {0 {{X2 VOUT VG VIN VIN sg13_hv_pmos w=40u l=0.5u ng=4 as=10p ad=6p ps=50u pd=46u pre_layout=1}}}
 
 # Fingers on two gates make two devices
 test merge-1.5 {one device for each gate} -body {
     lassign [merge gate_groups.spice] status messages text
     list $status [lines $text X]
-} -result {0 {{X0 OUT A VIN VIN sg13_hv_pmos w=20u l=0.5u ng=2 as=4p ad=2p ps=24u pd=22u} {X1 OUT B VIN VIN sg13_hv_pmos w=20u l=0.5u ng=2 as=4p ad=2p ps=24u pd=22u}}}
+} -result {0 {{X0 OUT A VIN VIN sg13_hv_pmos w=20u l=0.5u ng=2 as=4p ad=2p ps=24u pd=22u pre_layout=1} {X1 OUT B VIN VIN sg13_hv_pmos w=20u l=0.5u ng=2 as=4p ad=2p ps=24u pd=22u pre_layout=1}}}
+
+# Every MOS keeps the model's overlap, merged or not, with or without a switch
+test merge-1.6 {pre_layout=1 on every MOS line} -body {
+    set counts {}
+    foreach name {fingers.spice gate_groups.spice swapped_first.spice} {
+        lassign [merge $name] status messages text
+        set devices [llength [lines $text X]]
+        set kept [regexp -all {pre_layout=1\M} $text]
+        set removed [regexp -all -nocase {pre_layout=0} $text]
+        lappend counts [list $status $devices $kept $removed]
+    }
+    set counts
+} -result {{0 4 4 0} {0 2 2 0} {0 1 1 0}}
 
 # Inputs that must fail
 foreach {number name reason} {

@@ -69,7 +69,7 @@ test model-1.2 {the pass device's values come back from its block} -body {
 } -result ok
 
 test model-1.3 {Miller network, divider, multiplexer and output capacitor} -body {
-    known [dict get $knownCase parameters] {cc 9e-12 rz 8e3 beta 0.5 r_div 30e3 r_fb 10.5e3 c_fb 0.5e-12 c_fb_vin 0.5e-12 tau_rail 3.1831e-6 g_fb_vin 20e-9} 0.005
+    known [dict get $knownCase parameters] {cc 9e-12 rz 8e3 c_ff 1e-12 beta 0.5 r_div 30e3 r_fb 10.5e3 c_fb 0.5e-12 c_fb_vin 0.5e-12 tau_rail 3.1831e-6 g_fb_vin 20e-9} 0.005
 } -result ok
 
 # The divider's own 1 pF and the FB capacitance seen through 15 kOhm add to 100 pF
@@ -95,6 +95,25 @@ test model-2.2 {twice the pass device's output conductance reads twice} -body {
     set result [compareCase gds $cells]
     known [dict get $result parameters] {gds_pass 400e-6} 0.005
 } -result ok
+
+test model-2.9 {twice the feed-forward capacitance reads twice, and stays off FB's own} -body {
+    set cells [variant forward cells.spice {^Cff FB VSENSE 1p$} {Cff FB VSENSE 2p}]
+    set result [compareCase forward $cells]
+    known [dict get $result parameters] {c_ff 2e-12 c_fb 0.5e-12 cc 9e-12} 0.005
+} -result ok
+
+test model-2.10 {a feed-forward capacitor to ground in place of VSENSE reads none} -body {
+    set cells [variant grounded cells.spice {^Cff FB VSENSE 1p$} {Cff FB GND 1p}]
+    set result [compareCase grounded $cells]
+    expr {abs([dict get $result parameters c_ff]) < 1e-15}
+} -result 1
+
+test model-2.11 {a feed-forward reading of the wrong sign stops the extraction} -body {
+    set blocks [dict get $knownCase blocks]
+    dict set blocks ff_from_sense_im [expr {-[dict get $blocks ff_from_sense_im]}]
+    catch {model::parameters $blocks [dict get $knownCase operating] 10e-3} message
+    set message
+} -match glob -result {feed-forward capacitance reads -1*e-12, below zero}
 
 test model-2.3 {an amplifier reading of the wrong sign stops the extraction} -body {
     set blocks [dict get $knownCase blocks]

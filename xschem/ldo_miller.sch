@@ -26,3 +26,13 @@ C {lab_pin.sym} 0 250 0 1 {name=l6 lab=VOUT}
 T {8 kOhm puts a left-half-plane zero near 2.2 MHz, which buys back the phase lost to the light-load
 output pole. 30.27 um, not 30.5 um, because the bottom plate's 59 fF to the substrate on vz reads as
 0.7% more Rz in the drawn network} 60 200 0 0 0.25 0.25 {}
+C {iopin.sym} -400 -110 0 0 {name=p4 lab=VSENSE}
+C {iopin.sym} -400 -80 0 0 {name=p5 lab=FB}
+T {Cff, 1 pF} 400 -120 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CF model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 0 {name=l7 lab=FB}
+C {lab_pin.sym} 400 30 0 1 {name=l8 lab=VSENSE}
+T {1 pF across the upper part of the divider, seen through its 8.5 to 9.8 kOhm from FB, puts a zero
+near 8 to 10 MHz, above the crossover, so FB leads VOUT through a fast load edge and the cold
+light-load margin rises. At 3 to 5 pF the zero would sit on the crossover and cost margin.
+The bottom plate goes on VSENSE, which the output holds, so FB sees only the top plate} 460 -20 0 0 0.25 0.25 {}

@@ -95,8 +95,9 @@ Rt0 TRIM0 GND 1meg
 C1 VOUT GND 100p
 .ends ldo_cout
 
-* 9 pF in series with 8 kOhm
-.subckt ldo_miller VG VOUT GND
+* 9 pF in series with 8 kOhm, and 1 pF from VSENSE to FB
+.subckt ldo_miller VG VOUT GND VSENSE FB
 Cc VG vz 9p
 Rz vz VOUT 8k
+Cff FB VSENSE 1p
 .ends ldo_miller

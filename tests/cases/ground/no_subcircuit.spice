@@ -1,2 +1,0 @@
-* capacitors outside any subcircuit
-C0 A B 2f

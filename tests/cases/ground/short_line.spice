@@ -1,4 +1,0 @@
-* a capacitor with one net
-.subckt cell A B GND
-C0 A 2f
-.ends

@@ -1,0 +1,2 @@
+* no subcircuit
+Cw0 A B 1e-15

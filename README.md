@@ -14,7 +14,8 @@ Every block is designed at transistor level on the PDK's sg13_hv devices. Every 
                   |  IBIAS and VIN are up             |   |      +- Cc, Rz -+      ldo_cout
                   +-----------------------------------|---|------+                (100 pF)
                                       VREF (0.6 V) ---+   | FB                      :
-                                                          |                         : joined by the host
+                                                          +------- Cff ------------------+ joined by the host
+                                                          |                         :    |
                                   TRIM[4:0] --> ldo_trim_mux <-- tap[31:0] -- ldo_divider <-- VSENSE
 ```
 
@@ -24,7 +25,7 @@ Every block is designed at transistor level on the PDK's sg13_hv devices. Every 
 | ldo_ea | xschem, drawn | folded cascode with a PMOS input pair, 40 uA tail, wide-swing cascode load, clamp capacitors on the cascode sources |
 | ldo_bias | xschem, drawn | IBIAS diode, PMOS reference, wide-swing cascode bias generators for vcn and vcp |
 | ldo_hold | xschem | start-up hold with an undervoltage stack, which keeps VG at VIN and the amplifier's NMOS cascodes off until IBIAS flows and the trim switches can pass FB |
-| ldo_miller | xschem, drawn | Cc of 9 pF (two cap_cmim units of 54.7 um) in series with Rz of about 7.8 kOhm (rppd, 1 by 30.27 um) from VG to VOUT |
+| ldo_miller | xschem, drawn | Cc of 9 pF (two cap_cmim units of 54.7 um) in series with Rz of about 7.8 kOhm (rppd, 1 by 30.27 um) from VG to VOUT, and Cff of 1 pF (one cap_cmim unit of 26 um) from VSENSE to FB |
 | ldo_divider | xschem, generated, drawn | rppd string of 30 kOhm (40 uA at 1.2 V) in 244 identical units with 32 taps, typed out by xschem/ldo_divider.tcl |
 | ldo_trim_mux | xschem, generated, drawn | 5-level NMOS switch tree, input stages and inverters on an internal rail, pin pulls, typed out by xschem/ldo_trim_mux.tcl |
 | ldo_cout | xschem, generated, drawn | 16 cap_cmim units of 6.25 pF, typed out by xschem/ldo_cout.tcl |
@@ -39,16 +40,18 @@ Each drawn leaf has a short Magic script in layout/ that places the PDK's device
 | ldo_ea | 31,883 um² | input pair common centroid in two rows (ABBA over BAAB) in one well at the tail, sinks, load and cascodes in interdigitated ABBA rows with dummies, a guard ring round each group |
 | ldo_bias | 4,347 um² | one row for each polarity with the reference in the centre and dummies at the ends |
 | ldo_pass | 2,525 um² | four rows of 30 fingers in one NWell tied to VIN by a ring, source and drain straps on Metal3 and Metal4 into buses up to TopMetal1, a gate bus that reaches every finger from both ends |
-| ldo_miller | 8,625 um² | the MIM's bottom plates on vz between Cc and Rz, so VG sees only the top plates |
+| ldo_miller | 10,862 um² | the MIM's bottom plates on vz between Cc and Rz, so VG sees only the top plates, and Cff's bottom plate on VSENSE, so FB sees only its top plate |
 | ldo_cout | 74,427 um² | 4 by 4 MIM units, top plates on VOUT and bottom plates on GND, a substrate ring |
 | ldo_divider | 7,312 um² | 244 identical rppd units in one orientation in eight rows, a dummy at each end of each row, the four units of a tap step side by side, every tap on metal to the cell's edge |
 | ldo_trim_mux | 34,612 um² | the switch tree in five columns with tie bars between them, the rail and input stages in one row for each polarity, the long pull and reference stacks beside the pins |
 
 Every port, and every cascode source and mirror drain of the amplifier (ts, tail, f1, f2, d1, l1, l2), carries a label in the top cell, so testbenches probe the same nets on the schematic and on the extracted netlist. Every N+ area outside a well lies within 20 um of a substrate tie (LU.b).
 
-Magic extracts one device for each finger, so the pass device comes out as 120 PSP instances, the amplifier as 99 and each two-finger switch of the multiplexer as two. layout/merge_fingers.tcl merges identical fingers (same model, length, finger width and nets) into one device with ng and the summed width and junction areas and perimeters, and keeps every capacitor. `make layout` writes build/extracted/ldo_pass_merged.spice, ldo_ea_merged.spice and ldo_trim_mux_merged.spice. The pass device and the multiplexer are signed off and simulated on theirs through signoff's `extracted` key, and signoff/ldo.toml simulates the amplifier on its merged netlist too, while signoff/ldo_ea.toml signs the amplifier off on Magic's. The merged pass device gives the same drain current (14.660 mA) and gate capacitance (2.269 pF) as the 120 fingers at tt, and the merged multiplexer and amplifier give the same trim and load-step figures as Magic's netlists, in about three quarters of the CPU time (runs/extraction.md). tests/merge.test checks the merge on small netlists.
+Magic extracts one device for each finger, so the pass device comes out as 120 PSP instances, the amplifier as 99 and each two-finger switch of the multiplexer as two. layout/merge_fingers.tcl merges identical fingers (same model, length, finger width and nets) into one device with ng and the summed width and junction areas and perimeters, and keeps every capacitor. `make layout` writes build/extracted/ldo_pass_merged.spice, ldo_ea_merged.spice, ldo_bias_merged.spice and ldo_trim_mux_merged.spice, and every configuration simulates these four leaves on them through signoff's `extracted` key. The merged pass device gives the same drain current and gate capacitance as the 120 fingers at tt, and the merged multiplexer and amplifier gave the same trim and load-step figures as Magic's netlists in about three quarters of the CPU time (runs/extraction.md). tests/merge.test checks the merge on small netlists.
 
-Magic gives each rppd body of the divider a net of its own that only capacitors reach, 260 floating nets coupled to the taps. layout/ground_couplings.tcl moves every capacitor of the divider's extraction to ground on its own nets, so each tap keeps its whole capacitance, and signoff/ldo.toml simulates that netlist (build/extracted/ldo_divider_grounded.spice). The taps are held by the string at 7.5 kOhm or less, so the couplings it removes act only above 1 GHz. With Magic's netlist, transients of the whole macro stopped on a time step too small (doc/failures/timestep-with-extracted-divider.md). tests/ground.test checks the move.
+Magic writes `pre_layout=0` on every MOS it extracts, which takes the model's own estimate of the gate's overlap and fringe capacitance out, and its extraction of this kit adds almost none of it back: the merged pass device has 48.7 fF of wiring from VG to VOUT, where the switch removes 141 fF of gate-drain capacitance at VG = 2.9 V. The merge therefore writes `pre_layout=1` on every MOS, which keeps the model's estimate beside Magic's wiring and counts only the poly-to-Metal1 fringe twice. runs/extraction.md gives the gate capacitances both ways (`make gate-caps`), and doc/failures/extracted-rows-without-gate-overlap.md what the old switch hid.
+
+Magic gives each rppd body of the divider a net of its own that only capacitors reach, 260 floating nets coupled to the taps and to VSENSE. A body sits at its own part of its resistor's voltage, so layout/split_couplings.tcl moves each body's capacitors onto its resistor's two terminals, half to each, and signoff/ldo.toml simulates that netlist (build/extracted/ldo_divider_split.spice). The script ties each body to its resistor from Magic's own device records (flat.ext beside the extraction), and stops where a body cannot be tied to exactly one resistor. With Magic's netlist, transients of the whole macro stopped on a time step too small (doc/failures/timestep-with-extracted-divider.md). tests/split.test checks the split.
 
 | ldo_ea | ldo_bias | ldo_pass |
 |---|---|---|

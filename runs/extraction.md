@@ -50,3 +50,23 @@ The amplifier's 99 extracted fingers merge into its 18 devices (build/extracted/
 ## The whole run with every drawn leaf extracted
 
 The clean-clone CI run of commit 4de1456 ran every row of signoff/ldo.toml at every corner and setting with the seven drawn leaves extracted (ldo_pass, ldo_ea and ldo_trim_mux merged, ldo_divider with its capacitors to ground) and ldo_hold a schematic. Against the CI run of 816fa87, the rows with the least margin moved as follows: the undershoot from 141.5 to 135.05 mV (slow, 125 C) and with 30 pF of host capacitance from 141.75 to 135.61 mV, the phase margin from 59.50 degrees (slow, -40 C, 0.1 mA) to 59.55 degrees, now at fast, -40 C and 0.1 mA, and with the host capacitance from 57.41 to 56.30 degrees (fast, -40 C), the quiescent current stayed at 117.29 uA (tt), the 100 kHz PSRR went from 25.16 to 25.14 dB (slow, 125 C), the mirrors' least headroom from 11.99 to 13.29 mV (fast, sample 6), and loadstep_peak from 1.329 to 1.324 V (fast), still above its 1.32 V and listed as out of reach. The README's results give the whole table.
+
+## Gate overlap of the extracted MOS devices
+
+Magic writes `pre_layout=0` on every MOS that it extracts, which takes the kit model's own overlap and fringe capacitance out of the gate (the lov of sg13_hv_pmos falls from 34.7 to 10.7 nm). Magic's extraction of this kit does not put the gate-to-contact capacitance back as wiring, so layout/merge_fingers.tcl writes `pre_layout=1` on every MOS of the merged netlists. The table compares the two settings on the pass device with Magic's wiring on the same nets.
+
+The figures come from `make gate-caps`, which runs benches/gate_caps.sp with the models and start-up file of a `signoff sim signoff/ldo_pass.toml dropout --corner tt --at temp=25 --at vdd=3.3` run (tt, 25 C). VIN (source and body together) is at 3.3 V and VOUT (drain) at 1.2 V. Each capacitance is the imaginary part of one port current at 1 MHz divided by 2πf, with 1 V of AC on one terminal and the others AC-grounded. The finger is one 10 um finger of Magic's extraction and the merged device is the single device of build/extracted/ldo_pass_merged.spice (w=1200u ng=120), both simulated alone. The cell is the whole extracted ldo_pass with its wiring and `pre_layout=1`.
+
+| Device | pre_layout | VG to VOUT, VOUT moved, 2.9 V | VG to VOUT, VG moved, 2.9 V | VG to VOUT, VOUT moved, 0.4 V | VG to VOUT, VG moved, 0.4 V | VG to VIN, VIN moved, 2.9 V | VG to VIN, VIN moved, 0.4 V |
+|---|---|---|---|---|---|---|---|
+| one finger | 0 | 0.51 fF | 0.54 fF | 1.31 fF | 6.72 fF | 6.06 fF | 13.2 fF |
+| one finger | 1 | 1.67 fF | 1.72 fF | 2.70 fF | 9.76 fF | 8.76 fF | 17.9 fF |
+| merged device | 0 | 60.6 fF | 63.0 fF | 157 fF | 779 fF | 727 fF | 1588 fF |
+| merged device | 1 | 200.6 fF | 203.7 fF | 325 fF | 1528 fF | 1051 fF | 2149 fF |
+| extracted cell | 1 | 249.3 fF | 252.4 fF | 373 fF | 1577 fF | 1182 fF | 2280 fF |
+
+"VOUT moved" reads the gate current, which is what the amplifier sees when VOUT moves. "VG moved" reads the drain current, which loads VOUT when the gate moves. Magic's wiring in build/extracted/ldo_pass_merged.spice is 48.7 fF from VG to VOUT, 130.9 fF from VG to VIN and 215.1 fF from VIN to VOUT. The cell less the merged device with `pre_layout=1` gives exactly the first two (the testbench prints them as wire_gd and wire_gs), so the extraction adds nothing at the gate beyond those lines.
+
+With `pre_layout=0` the device loses 140 fF from VG to VOUT at VG = 2.9 V and 168 fF (gate current) or 749 fF (drain current) at VG = 0.4 V, and 324 to 561 fF from VG to VIN. From VG to VOUT that is 2.9 times the 48.7 fF of wiring that the extraction supplies at VG = 2.9 V, and 3.4 to 15 times at VG = 0.4 V. The figures of the design review (63 against 204 fF at VG = 2.9 V and 0.78 against 1.53 pF at VG = 0.4 V) agree with the drain-current reading to 1%. The gate-current reading is smaller at 0.4 V (157 against 325 fF), because the device is near the edge of saturation there, where the drain's charge follows the gate much more than the gate's follows the drain. The 1.53 pF of the merged device is also above the 1.17 pF of 120 single fingers, because the model gives a device of ng fingers the gate resistance of one finger, as the header of layout/merge_fingers.tcl describes.
+
+benches/gate_caps.meas holds the arithmetic, and tests/gate_caps.test checks it on linear capacitor networks (tests/cases/gate_caps_known.cir and gate_caps_no_cell.cir). The deck types the finger and the merged device's sizes, so they must be changed with the layout.
