@@ -4,19 +4,19 @@ LieTrimLdo is a linear regulator hard macro for IHP SG13G2. It supplies a 1.2 V 
 
 ## Design
 
-A common-source sg13_hv PMOS of 1200 um by 0.5 um passes the load current from VIN to VOUT. A folded-cascode error amplifier with a PMOS input pair compares the divided output on FB with the 0.6 V reference and drives the pass device's gate (VG). A Miller capacitor of 9 pF in series with 8 kOhm from VG to VOUT sets the loop's crossover near 3 MHz. The feedback divider is a 30 kOhm rppd string whose 32 taps near its midpoint are selected by a 5-level NMOS switch tree, so each code moves the output by at most 0.46%.
+A common-source sg13_hv PMOS of 1200 um by 0.5 um passes the load current from VIN to VOUT. A folded-cascode error amplifier with a PMOS input pair compares the divided output on FB with the 0.6 V reference and drives the pass device's gate (VG). A Miller capacitor of 9 pF in series with 8 kOhm from VG to VOUT sets the loop's crossover near 3 MHz. The feedback divider is a 30 kOhm rppd string whose 32 taps near its midpoint are selected by a 5-level NMOS switch tree, so each code moves the output by at most 0.47%. A feed-forward capacitor of 1 pF from VSENSE to FB puts a zero near 8 to 10 MHz, above the crossover, so FB follows a fast drop of the output without the divider's delay. It makes the undershoot of a fast load step about 24 mV shallower and adds about 11 degrees of phase margin at light load. It has no DC path, so the trim and the output accuracy do not see it.
 
 The bias network takes the host's 5 uA and builds wide-swing cascode mirrors with their own cascode bias generators. Their margins keep every mirror of the amplifier in saturation through a 0.1 to 10 mA load step with 1 us edges at every corner, with mismatch. The mirrors are sized by Pelgrom area, so their current mismatch stays within what the trim takes up. A start-up hold keeps VG at VIN and the amplifier's NMOS cascodes off until IBIAS flows and VIN is high enough for the trim switches to pass FB.
 
 Small MIM clamp capacitors sit on the amplifier's cascode source nodes, each to its own rail (0.49 pF on the tail cascode, 0.15 pF on each folding node, 0.22 pF on each load cascode). Note what they do not do. Measured with and without them at the fast corner with mismatch, they change no mirror's headroom by more than the spread of the samples, through load edges from 1 us to 100 ns, a 100 ns supply step from 3.6 to 2.7 V and supply glitches with 1 ns edges. A clamp within the folding pole's budget holds its node for about a nanosecond, while a load edge faster than about 1 us makes a folded branch slew and lose its current for 40 to 250 ns, and larger clamps made the headroom worse. The mirrors leave saturation on such faster edges with or without the clamps. The measurements are in runs/clamps.md.
 
-Every device is sg13_hv. Every leaf but the start-up hold is drawn in Magic and simulated extracted in every result below. The hold is a schematic with estimated wire loads.
+Every device is sg13_hv. Every leaf but the start-up hold is drawn in Magic and simulated extracted in every result below, with the fingers of each MOS leaf merged and the model's own gate overlap kept, because Magic's extraction of this kit does not add the overlap back. The hold is a schematic with estimated wire loads.
 
 | ldo_pass, 2,525 um² | ldo_ea, 31,883 um² | ldo_bias, 4,347 um² |
 |---|---|---|
 | ![ldo_pass](layout/ldo_pass.png) | ![ldo_ea](layout/ldo_ea.png) | ![ldo_bias](layout/ldo_bias.png) |
 
-| ldo_miller, 8,625 um² | ldo_divider, 7,312 um² | ldo_trim_mux, 34,612 um² |
+| ldo_miller, 10,862 um² | ldo_divider, 7,312 um² | ldo_trim_mux, 34,612 um² |
 |---|---|---|
 | ![ldo_miller](layout/ldo_miller.png) | ![ldo_divider](layout/ldo_divider.png) | ![ldo_trim_mux](layout/ldo_trim_mux.png) |
 
@@ -106,7 +106,7 @@ The output peak after the falling load edge misses its 1.32 V limit at the fast 
 
 ## Trim procedure
 
-The code is found once for each die at 25 C, 3.3 V and a 1 mA load, and then held over supply, temperature and load. A higher code gives a higher output. Code 16 is the untrimmed mid-code, and one code moves the output by at most 0.46%.
+The code is found once for each die at 25 C, 3.3 V and a 1 mA load, and then held over supply, temperature and load. A higher code gives a higher output. Code 16 is the untrimmed mid-code, and one code moves the output by at most 0.47%.
 
 1. Power the macro up with VREF, IBIAS and a 1 mA load, and drive all five trim pins from VIN-referred levels.
 2. Search the code with the `ldotrim` package in trim/. It reads VOUT at each code through a command that you supply.
@@ -151,7 +151,8 @@ model/ldo.va is a small-signal Verilog-A model of the loop for system simulation
 - the Miller capacitor cc with its series resistor rz,
 - the pass device as gm_pass and gds_pass about its operating point, with C_gs, C_gd and its drain capacitance to VIN,
 - the divider ratio beta and its resistance r_div, the source resistance r_fb and capacitance c_fb at FB, and c_out,
-- the supply into FB through the trim multiplexer, as a conductance g_fb_vin and a capacitance c_fb_vin from a rail that follows VIN with the time constant tau_rail.
+- the supply into FB through the trim multiplexer, as a conductance g_fb_vin and a capacitance c_fb_vin from a rail that follows VIN with the time constant tau_rail,
+- the feed-forward capacitor c_ff from VOUT to FB.
 
 The model testbench (benches/model.tcl) takes every parameter from block runs of the transistors at the corner, supply and temperature of its run, with every leaf but the hold extracted, and compares the model's PSRR at 100 kHz and 10 mA with the whole macro's. The model row of the results holds the difference to 3 dB over the input and temperature ranges at every corner.
 

@@ -70,3 +70,23 @@ The figures come from `make gate-caps`, which runs benches/gate_caps.sp with the
 With `pre_layout=0` the device loses 140 fF from VG to VOUT at VG = 2.9 V and 168 fF (gate current) or 749 fF (drain current) at VG = 0.4 V, and 324 to 561 fF from VG to VIN. From VG to VOUT that is 2.9 times the 48.7 fF of wiring that the extraction supplies at VG = 2.9 V, and 3.4 to 15 times at VG = 0.4 V. The figures of the design review (63 against 204 fF at VG = 2.9 V and 0.78 against 1.53 pF at VG = 0.4 V) agree with the drain-current reading to 1%. The gate-current reading is smaller at 0.4 V (157 against 325 fF), because the device is near the edge of saturation there, where the drain's charge follows the gate much more than the gate's follows the drain. The 1.53 pF of the merged device is also above the 1.17 pF of 120 single fingers, because the model gives a device of ng fingers the gate resistance of one finger, as the header of layout/merge_fingers.tcl describes.
 
 benches/gate_caps.meas holds the arithmetic, and tests/gate_caps.test checks it on linear capacitor networks (tests/cases/gate_caps_known.cir and gate_caps_no_cell.cir). The deck types the finger and the merged device's sizes, so they must be changed with the layout.
+
+## Rows moved by the overlap, the split divider and the feed-forward capacitor
+
+Three changes followed the table above, each run at the worst setting of the rows it can move. The first column is the CI run of commit 4de1456. The others come from `signoff sim signoff/ldo.toml BENCH --corner CORNER --at ... -j 1` on a tree that held the change and those to its left, with the commands of runs/undershoot.md, every drawn leaf extracted (capacitance only) and ldo_hold a schematic.
+
+| Row | Setting | 4de1456 | overlap kept | split divider | feed-forward capacitor |
+|---|---|---|---|---|---|
+| undershoot | slow, 125 C | 135.05 mV | 153.32 mV | 150.04 mV | SPLIT_FF_US |
+| undershoot_host | slow, 125 C, 30 pF | 135.61 mV | 153.47 mV | | SPLIT_FF_HOST |
+| loadstep_peak | fast, 125 C | 1.3241 V | 1.3336 V | | SPLIT_FF_PEAK |
+| loadstep peak (not a row setting) | slow, 125 C | 1.3425 V | 1.3521 V | 1.3510 V | SPLIT_FF_PEAKSLOW |
+| phase_margin | fast, -40 C, 0.1 mA | 59.55 deg | 54.32 deg | | SPLIT_FF_PM |
+| phase_margin_host | fast, -40 C, 0.1 mA, 30 pF | 56.30 deg | 51.25 deg | | SPLIT_FF_PMH |
+| psrr_100k | slow, 125 C | 25.144 dB | 25.029 dB | | SPLIT_FF_PSRR |
+| mirror headroom (row mirror_margin_hot from the last step) | slow, 125 C, 8 samples | | 0.51 mV | | SPLIT_FF_MIR |
+| quiescent_current | tt | 117.29 uA | 117.29 uA | | SPLIT_FF_IQ |
+
+The overlap kept is `pre_layout=1` in the merged ldo_pass, ldo_ea and ldo_trim_mux, and ldo_bias simulated on its merged netlist with the same switch in place of Magic's netlist, in one step (commit 744963c). The peak at slow and 125 C in the first column comes from the same command on a clone of commit b5c99c9, whose circuits and netlists are those of 4de1456. The split divider is build/extracted/ldo_divider_split.spice from layout/split_couplings.tcl in place of the netlist with every capacitor moved to ground. It gave back 3.3 mV of the 4.0 mV that moving the couplings to ground had cost, and each run of the loadstep testbench took about a fifth longer (188 s of CPU against 165 s). The feed-forward capacitor is the 1 pF from VSENSE to FB in ldo_miller (runs/undershoot.md, attempt 1, where it was first run with the divider's couplings to ground).
+
+A blank cell is a row that was not run after that step.
