@@ -5,6 +5,8 @@ Vin vin 0 {vdd}
 .include pins.inc
 * macro top level over its leaf cells
 .include ../spice/ldo.spice
+* operating point guesses
+.include nodeset.inc
 
 Xdut vin 0 vout vsense vref ibias trim4 trim3 trim2 trim1 trim0 ldo
 

@@ -6,6 +6,8 @@ Vin vin 0 pwl(0 {vdd} 10u {vdd} {10u+vedge} {vdd-vstep} 30u {vdd-vstep} {30u+ved
 .include pins.inc
 * macro top level over its leaf cells
 .include ../spice/ldo.spice
+* operating point guesses
+.include nodeset.inc
 
 Xdut vin 0 vout vout vref ibias trim4 trim3 trim2 trim1 trim0 ldo
 * light load as a resistor, so the operating point converges, and the step as a current

@@ -157,6 +157,7 @@ proc model::macroDeck {header netlist top vdd load} {
         ".include \"$netlist\"" \
         ".include \"$top\"" \
         ".include \"[file join $root benches pins.inc]\"" \
+        ".include \"[file join $root benches nodeset.inc]\"" \
         "" \
         "Vin vin 0 dc $vdd ac 1" \
         "Xdut vin 0 vout vout vref ibias trim4 trim3 trim2 trim1 trim0 ldo" \

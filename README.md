@@ -119,6 +119,8 @@ The table below is build/signoff/ldo/spec/table.md as `signoff run signoff/ldo.t
 
 In the same run signoff noted, for the psrr, loadstep, loop, iq and mirrors testbenches, that an operating point converged only through ngspice's transient fallback, so a node may float or be unsettled. That is how those testbenches find it: direct Newton, gmin and source stepping fail on the whole macro at several corners, so benches/optran.inc has ngspice ramp every source over 20 us and settle for 20 us more. Its comment records VOUT moving less than 30 uV between 40 and 60 us at tt and slow, at 0.1 and 10 mA; that check was not repeated in this run.
 
+Those testbenches now start Newton from the guesses in benches/nodeset.inc, which are straight lines in the supply and the temperature fitted over the three corners, and ngspice takes the optran ramp only where Newton fails. In the runs of runs/operating_point.md no ramp was taken, and a load-step run costs about a third less CPU. The figures moved in the fifth digit at most, because the ramp leaves the hold's node hn unsettled, and its leakage moves VOUT by a few tens of uV.
+
 The same CI run signed off every drawn leaf. Each of the seven analog configurations ended SIGNOFF PASS, with zero DRC errors and an LVS match for every cell that it lists, from its extracted layouts:
 
 | Configuration | Row | Limit | Worst | Where |
