@@ -1,0 +1,37 @@
+# Operating point from guesses
+
+The testbenches that need the whole macro's operating point (loadstep, mirrors, loop, psrr, iq and the macro deck of the model testbench) include benches/nodeset.inc in their netlist and benches/optran.inc in their control block. The include sets `optemp` to the run's temperature with `alterparam`, resets the circuit so that the guesses follow it, and runs `optran 1 0 0 10n 40u 20u`: Newton starts from the guesses, and only where it fails does ngspice take the 40 us optran ramp that every run took before. ngspice prints "Transient op started" when it takes the ramp, and signoff then notes the transient fallback.
+
+The guesses are straight lines in the supply and the temperature, fitted to the operating points of tt, ss and ff at -40, 25 and 125 C, 2.7, 3.3 and 3.6 V and 0.1, 1 and 10 mA. They cover VG, VOUT, FB, the bias nodes, the amplifier's inner nodes, the hold and the multiplexer's rail and logic. The multiplexer's clip nodes and the hold's hx carry no DC current, and a guess on them made Newton diverge, so they have none. In a sweep of those 81 points on the schematic's top level with the extracted leaves, Newton converged directly at 78. It failed at ss, -40 C and 3.3 V (all three loads), which no row runs, and there the ramp still finds the point.
+
+## Comparison
+
+Each pair of runs below was made on the same netlists (`make netlists layout model`), the "before" run on commit 744963c and the "after" run on commit 2b66095. CPU is user plus system time of the whole `signoff sim` command, measured with /usr/bin/time, one ngspice thread. The figures are read from each run's run.log or printed report. No "after" log contains "Transient op started", and every "before" loadstep log does.
+
+| Run | Figure | Before | After | CPU before | CPU after |
+|---|---|---|---|---|---|
+| `signoff sim signoff/ldo.toml loadstep --corner tt --at temp=125 --at chost=0 -j 1` | undershoot_mv | 146.406 | 146.386 | 163 s | 130 s |
+| | peak_v | 1.342347 | 1.342372 | | |
+| `signoff sim signoff/ldo.toml loadstep --corner slow --at temp=125 --at chost=0 -j 1` | undershoot_mv | 153.323 | 153.299 | 175 s | 114 s |
+| | peak_v | 1.352069 | 1.352103 | | |
+| `signoff sim signoff/ldo.toml loadstep --corner fast --at temp=125 --at chost=0 -j 1` | undershoot_mv | 140.223 | 140.210 | 184 s | 119 s |
+| | peak_v | 1.333591 | 1.333604 | | |
+| `signoff sim signoff/ldo.toml psrr --corner slow --at temp=-40 -j 1` | psrr_1k_db | 68.361 | 68.152 | 55 s | 21 s |
+| | psrr_100k_db | 29.033 | 29.034 | | |
+| `signoff sim signoff/ldo.toml loop --corner fast --at temp=-40 --at iload=1e-4 --at chost=30p -j 1` | pm_deg | 51.246 | 51.245 | 99 s | 19 s |
+| | ugf_hz | 3.4751e6 | 3.4772e6 | | |
+| `signoff sim signoff/ldo.toml model --corner tt --at vdd=3.6 --at temp=-40 -j 1` | psrr_delta_db | 0.0278 | 0.0278 | 90 s | 72 s |
+
+The figures differ in the fifth digit, and psrr_1k_db at slow and -40 C in the third. The ramp does not settle the hold's node hn: it is charged while the hold is asserted and then discharges through the subthreshold current of MH2 only, so it still sits near 0.4 V after the 40 us where its DC value is about 1 mV. MH4 leaks from vcn through it, which moves vcn by 0.3 mV and VOUT by about 37 uV (tt, -40 C, 3.6 V, 0.1 mA: 1.199404 V from the ramp, 1.199441 V from Newton). The direct operating point is the settled one.
+
+The trim testbench is unchanged: it still powers the macro up inside its own transient. Its figures on commit 744963c, for reference:
+
+| Run | vout_v | pretrim_error_pct | code | CPU |
+|---|---|---|---|---|
+| `signoff sim signoff/ldo.toml trim --corner tt --samples 0 --at vdd=3.3 --at temp=25 -j 1` | 1.1993517, 1.1992048 | 0.058 | 16 | 111 s |
+| `signoff sim signoff/ldo.toml trim --corner slow --samples 0 --at vdd=2.7 --at temp=-40 -j 1` | 1.1992082, 1.1991182 | 0.061 | 16 | 146 s |
+| `signoff sim signoff/ldo.toml trim --corner fast --samples 0 --at vdd=3.6 --at temp=125 -j 1` | 1.1994448, 1.1990154 | 0.054 | 16 | 115 s |
+
+## Saving
+
+Applied to the minutes of each testbench in the README's timing table, the fractions saved above give about 3.8 CPU minutes for loadstep (31 %), 6.9 for loop (81 %, two operating points a run), 0.9 for psrr (61 %), 1.6 for model (20 %) and, if mirrors and iq save as much as loadstep, 5.7 and 0.1 more: about 19 of the 117 CPU minutes of signoff/ldo.toml. Trim, at 57 minutes, saves nothing yet.
