@@ -147,7 +147,7 @@ proc model::echoes {names} {
 }
 
 # Macro testbench: operating point, then supply rejection
-proc model::macroDeck {header netlist top vdd load} {
+proc model::macroDeck {header netlist top vdd load guesses} {
     variable root
     variable highFrequency
     variable sweep
@@ -157,7 +157,7 @@ proc model::macroDeck {header netlist top vdd load} {
         ".include \"$netlist\"" \
         ".include \"$top\"" \
         ".include \"[file join $root benches pins.inc]\"" \
-        ".include \"[file join $root benches nodeset.inc]\"" \
+        [expr {$guesses ? ".include \"[file join $root benches nodeset.inc]\"" : ""}] \
         "" \
         "Vin vin 0 dc $vdd ac 1" \
         "Xdut vin 0 vout vout vref ibias trim4 trim3 trim2 trim1 trim0 ldo" \
@@ -509,8 +509,14 @@ proc model::compare {header netlist top folder vdd load} {
     file mkdir $folder
 
     say "macro on transistors at $vdd V and [expr {$load * 1e3}] mA"
-    set deck [settle $folder macro [macroDeck $header $netlist $top $vdd $load] \
-        [list [list ".include [file join $::model::root benches optran.inc]"]]]
+    # Fall back to the ramp alone where the netlist lacks a node of the guesses,
+    # which ngspice refuses in a .nodeset line
+    if {[catch {settle $folder macro [macroDeck $header $netlist $top $vdd $load 1] \
+            [list [list ".include [file join $::model::root benches optran.inc]"]]} deck]} {
+        say "macro operating point from the guesses: $deck"
+        set deck [settle $folder macro [macroDeck $header $netlist $top $vdd $load 0] \
+            {{{optran 0 0 0 10n 40u 20u}}}]
+    }
     set macro [simulate $folder macro $deck {vg0 vout0 fb0 vin0 psrr}]
     set operating [dict filter $macro key vg0 vout0 fb0 vin0]
     say "operating point VG [format %.4f [dict get $macro vg0]] V,\
