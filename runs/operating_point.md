@@ -21,8 +21,11 @@ Each pair of runs below was made on the same netlists (`make netlists layout mod
 | `signoff sim signoff/ldo.toml loop --corner fast --at temp=-40 --at iload=1e-4 --at chost=30p -j 1` | pm_deg | 51.246 | 51.245 | 99 s | 19 s |
 | | ugf_hz | 3.4751e6 | 3.4772e6 | | |
 | `signoff sim signoff/ldo.toml model --corner tt --at vdd=3.6 --at temp=-40 -j 1` | psrr_delta_db | 0.0278 | 0.0278 | 90 s | 72 s |
+| `signoff sim signoff/ldo.toml model --corner slow --at vdd=2.7 --at temp=-40 -j 1` (after only, commit 275ee2c) | psrr_delta_db | | 0.0219 | | 81 s |
 
 The figures differ in the fifth digit, and psrr_1k_db at slow and -40 C in the third. The ramp does not settle the hold's node hn: it is charged while the hold is asserted and then discharges through the subthreshold current of MH2 only, so it still sits near 0.4 V after the 40 us where its DC value is about 1 mV. MH4 leaks from vcn through it, which moves vcn by 0.3 mV and VOUT by about 37 uV (tt, -40 C, 3.6 V, 0.1 mA: 1.199404 V from the ramp, 1.199441 V from Newton). The direct operating point is the settled one.
+
+Commit 275ee2c writes the same guesses one node a line, because ngspice stops on a .nodeset line that names a node missing from the netlist. The model testbench then takes the ramp alone, as it does on the linear cells of tests/model.test.
 
 The trim testbench is unchanged: it still powers the macro up inside its own transient. Its figures on commit 744963c, for reference:
 
