@@ -13,7 +13,7 @@ namespace eval bench {
 
     # Transient timing in us, except endTime, the stop time as ngspice reads
     # it, and the settling limit in V
-    variable rampTime 10
+    variable startSettle 2
     variable endTime 5m
     variable codeSettle 4
     variable loadSettle 6
@@ -94,33 +94,36 @@ proc bench::connections {ports} {
     return $nodes
 }
 
-# Write the deck, with sources that ramp up from 0 V
+# Write the deck, with the sources at their levels
 proc bench::writeDeck {path header netlist top nodes} {
     variable trimSupply
     variable trimLoad
-    variable rampTime
 
-    # The supply, the load and the trim bits are set by alter between runs.
-    # The pins follow VIN through a behavioural source, so the code stays
-    # valid while VIN ramps, as it does from the host's input domain. Each
-    # bit passes 1 kOhm and 100 pF, because a step on several pins at once
-    # stalls the transient at the slow corner.
+    # The supply, the load and the trim bits are set by alter between runs,
+    # and the guesses of benches/nodeset.inc by alterparam. The transient
+    # starts from the operating point that Newton finds from the guesses, and
+    # ngspice ramps every source from 0 V only where Newton fails. The bias
+    # current comes from 50 V behind 10 MOhm, because that ramp holds current
+    # sources at zero. The pins follow VIN through a behavioural source, as
+    # they do from the host's input domain. Each bit passes 1 kOhm and
+    # 100 pF, because a step on several pins at once stalls the transient at
+    # the slow corner.
     set lines [list \
         "* Trim bench of the regulator" \
         ".include \"$header\"" \
         ".include \"$netlist\"" \
         ".include \"$top\"" \
+        ".param vdd=$trimSupply" \
+        ".include \"[file join $::root benches nodeset.inc]\"" \
         "" \
-        "* supply and its ramp" \
-        "Vlevel level 0 dc $trimSupply" \
-        "Vramp ramp 0 pwl(0 0 ${rampTime}u 1)" \
-        "Bsupply vin 0 V = v(level) * v(ramp)" \
+        "* supply" \
+        "Vin vin 0 dc $trimSupply" \
         "" \
         "* reference and bias current" \
-        "Vreference reference_source 0 pwl(0 0 ${rampTime}u 0.6)" \
+        "Vreference reference_source 0 dc 0.6" \
         "Rreference reference_source vref 10k" \
-        "Ibias vin ibias pwl(0 0 ${rampTime}u 5u)" \
-        "Rbias vin ibias 10meg" \
+        "Vbias bias_source vin dc 50" \
+        "Rbias bias_source ibias 10meg" \
         "" \
         "* load current, which lets go below 0.3 V" \
         "Vloadset loadset 0 dc $trimLoad" \
@@ -136,7 +139,7 @@ proc bench::writeDeck {path header netlist top nodes} {
             "Btrim$bit trim_source$bit 0 V = v(vin) * v(bit$bit)" \
             "Rtrim$bit trim_source$bit trim$bit 1k"
     }
-    lappend lines "" "Xregulator [join $nodes] ldo" "" ".save v(vout)" ".end"
+    lappend lines "" "Xdut [join $nodes] ldo" "" ".save v(vout)" ".end"
 
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -221,7 +224,7 @@ proc bench::advance {microseconds} {
         lappend commands resume
     } else {
         variable endTime
-        lappend commands "tran 20n $endTime uic"
+        lappend commands "tran 20n $endTime"
         set running 1
     }
     lappend commands {let reading = v(vout)[length(v(vout)) - 1]} \
@@ -262,21 +265,24 @@ proc bench::settle {least} {
     error "VOUT did not settle within $settleMost us (last readings $previous and $reading V)"
 }
 
-# Power up from 0 V at a supply, temperature, load and code
+# Start at a supply, temperature, load and code
 proc bench::powerUp {volts temperature load code} {
     variable now
     variable running
-    variable rampTime
+    variable startSettle
 
-    # Drop a paused transient first, because its time would set the new stop in the past
-    if {$running} {
-        send [list reset]
+    # Set the guesses first, because reset puts every source back to the deck's level
+    set commands [list "alterparam vdd=$volts" "alterparam optemp=$temperature"]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend commands "alterparam trimbit$bit=[expr {($code >> $bit) & 1}]"
     }
+    lappend commands reset
+    send $commands
     set now 0.0
     set running 0
-    send [list "option temp=$temperature" "alter vlevel dc=$volts" "alter vloadset dc=$load"]
+    send [list "option temp=$temperature" "alter vin dc=$volts" "alter vloadset dc=$load"]
     setCode $code
-    return [settle [expr {2.0 * $rampTime}]]
+    return [settle $startSettle]
 }
 
 # Read VOUT at a code, as the instrument of the trim procedure
