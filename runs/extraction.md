@@ -87,6 +87,6 @@ Three changes followed the table above, each run at the worst setting of the row
 | mirror headroom (row mirror_margin_hot from the last step) | slow, 125 C, 8 samples | | 0.51 mV | | SPLIT_FF_MIR |
 | quiescent_current | tt | 117.29 uA | 117.29 uA | | SPLIT_FF_IQ |
 
-The overlap kept is `pre_layout=1` in the merged ldo_pass, ldo_ea and ldo_trim_mux, and ldo_bias simulated on its merged netlist with the same switch in place of Magic's netlist, in one step (commit 744963c). The peak at slow and 125 C in the first column comes from the same command on a clone of commit b5c99c9, whose circuits and netlists are those of 4de1456. The split divider is build/extracted/ldo_divider_split.spice from layout/split_couplings.tcl in place of the netlist with every capacitor moved to ground. It gave back 3.3 mV of the 4.0 mV that moving the couplings to ground had cost, and each run of the loadstep testbench took about a fifth longer (188 s of CPU against 165 s). The feed-forward capacitor is the 1 pF from VSENSE to FB in ldo_miller (runs/undershoot.md, attempt 1, where it was first run with the divider's couplings to ground).
+The overlap kept is `pre_layout=1` in the merged ldo_pass, ldo_ea and ldo_trim_mux, and ldo_bias simulated on its merged netlist with the same switch in place of Magic's netlist, in one step (a tree with no commit of its own, because the switch lands with the feed-forward capacitor in commit 4e983cc). The peak at slow and 125 C in the first column comes from the same command on a clone of commit b5c99c9, whose circuits and netlists are those of 4de1456. The split divider is build/extracted/ldo_divider_split.spice from layout/split_couplings.tcl in place of the netlist with every capacitor moved to ground. It gave back 3.3 mV of the 4.0 mV that moving the couplings to ground had cost, and each run of the loadstep testbench took about a fifth longer (188 s of CPU against 165 s). The feed-forward capacitor is the 1 pF from VSENSE to FB in ldo_miller (runs/undershoot.md, attempt 1, where it was first run with the divider's couplings to ground).
 
 A blank cell is a row that was not run after that step.

@@ -28,7 +28,7 @@ Once every merged netlist kept the kit's pre-layout overlap capacitance (`pre_la
 
 | Attempt | Change | undershoot | undershoot_host | loadstep_peak | phase_margin | phase_margin_host | psrr_100k | mirror_margin_hot | quiescent_current |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | `pre_layout=1` in the merged ldo_pass, ldo_ea, ldo_trim_mux and ldo_bias, nothing else (commit 744963c) | 153.32 mV | 153.47 mV | 1.3336 V | 54.32 deg | 51.25 deg | 25.03 dB | 0.51 mV (sample 4) | 117.29 uA |
+| 0 | `pre_layout=1` in the merged ldo_pass, ldo_ea, ldo_trim_mux and ldo_bias, nothing else (a tree with no commit of its own, because the switch lands with attempt 1) | 153.32 mV | 153.47 mV | 1.3336 V | 54.32 deg | 51.25 deg | 25.03 dB | 0.51 mV (sample 4) | 117.29 uA |
 | 1 | Cff of 1 pF (one cap_cmim of 26 um square) from VSENSE to FB in ldo_miller, bottom plate on VSENSE (taken) | 129.60 mV | 131.19 mV | 1.3296 V | 67.26 deg | 62.07 deg | 25.03 dB | 2.15 mV (sample 4) | 117.29 uA |
 
 In both attempts the least mirror headroom at ss and 125 C is on the load mirror's output device ML2 in every sample.
