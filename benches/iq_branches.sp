@@ -6,6 +6,9 @@ Vin vin 0 {vdd}
 * macro top level over its leaf cells
 .include ../spice/ldo.spice
 
+* operating point guesses
+.include nodeset.inc
+
 Xdut vin 0 vout vout vref ibias trim4 trim3 trim2 trim1 trim0 ldo
 
 * loads as in iq.sp
@@ -15,9 +18,10 @@ Istep vout 0 pwl(0 0 40u 0 41u 9.9m)
 .control
 * Save the supply, VOUT and the terminal currents on each branch's pins
 * benches/iq_branches.tcl writes both branch files from the cells it runs on.
+* The saves follow optran.inc, whose reset drops them.
+.include optran.inc
 save i(Vin) v(vout)
 .include branch_saves.inc
-.include optran.inc
 tran 20n 80u
 
 * Figures

@@ -24,13 +24,13 @@ Istep vout 0 pwl(0 0 10u 0 {10u+edge} {istep} 30u {istep} {30u+edge} 0)
 shell rm -f mirrors_save.cir mirrors_sat.cir
 listing e > mirrors_listing.txt
 shell tclsh $ROOT/benches/mirrors.tcl mirrors_listing.txt mirrors mt:xdut.vbp:vin:xdut.xea.ts mtc:xdut.vcp:xdut.xea.ts:xdut.xea.tail ms1:xdut.vbn:0:xdut.xea.f1 ms2:xdut.vbn:0:xdut.xea.f2 mc1:xdut.vcn:xdut.xea.f1:xdut.xea.d1 mc2:xdut.vcn:xdut.xea.f2:xdut.vg ml1:xdut.xea.d1:vin:xdut.xea.l1 ml2:xdut.xea.d1:vin:xdut.xea.l2 mlc1:xdut.vcp:xdut.xea.l1:xdut.xea.d1 mlc2:xdut.vcp:xdut.xea.l2:xdut.vg
-source mirrors_save.cir
 
 * step the load
 * The load is held for 20 us, half as long as in the loadstep testbench,
 * because the loop settles within 5 us and the eight mismatch samples of each
-* corner run this deck.
+* corner run this deck. The saves follow optran.inc, whose reset drops them.
 .include optran.inc
+source mirrors_save.cir
 tran 5n 45u
 source mirrors_sat.cir
 
