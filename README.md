@@ -171,7 +171,7 @@ The time of each testbench of signoff/ldo.toml in that run, from the first and l
 
 ## Behavioural model
 
-model/ldo.va is a small-signal Verilog-A model of the loop, compiled by `make model` with OpenVAF into build/model/ldo.osdi. The model testbench benches/model.tcl is a command testbench of signoff/ldo.toml. At the corner, supply and temperature of its run it finds the whole macro's operating point at 10 mA, holds each block at that point in a block testbench (the amplifier with its bias and hold, the pass device, the Miller network, the divider with the trim multiplexer, the output capacitor) and turns their admittances into the model's parameters. It then prints psrr_model_db, psrr_transistor_db and psrr_delta_db at 100 kHz, and row model_psrr holds the difference to 3 dB. Both operating points are found once and kept as nodesets for the AC runs. tests/model.test checks the extraction on linear blocks with known values in tests/cases/model.
+model/ldo.va is a small-signal Verilog-A model of the loop, compiled by `make model` with OpenVAF into build/model/ldo.osdi. The model testbench benches/model.tcl is a command testbench of signoff/ldo.toml. At the corner, supply and temperature of its run it finds the whole macro's operating point at 10 mA, holds each block at that point in a block testbench (the amplifier with its bias and hold, the pass device, the Miller network with the feed-forward capacitor, the divider with the trim multiplexer, the output capacitor) and turns their admittances into the model's parameters. It then prints psrr_model_db, psrr_transistor_db and psrr_delta_db at 100 kHz, and row model_psrr holds the difference to 3 dB. Both operating points are found once and kept as nodesets for the AC runs. tests/model.test checks the extraction on linear blocks with known values in tests/cases/model.
 
 `make records` runs the model testbench at 0.1, 1 and 10 mA, at -40 and 125 C and at each corner, and writes runs/model_records.md with the model's PSRR and output impedance from 10 Hz to 100 MHz beside the transistors' PSRR.
 
@@ -189,7 +189,7 @@ The pictures in doc/curves are drawn by `make -j 3 curves`. The target runs the 
 | doc/curves/powercycle.png | powercycle | tt | VIN and VOUT through the 100 us and the 1 ms power cycles |
 | doc/curves/model.png | model | tt, 0.1 and 10 mA | PSRR of the Verilog-A model beside the transistors', and the model's output impedance |
 
-The load step is drawn at the corners of the worst undershoot (slow, 125 C) and the worst peak (fast) in the results table. Row loadstep_peak is judged at each corner's own temperature only, and at slow and 125 C the peak reaches 1.343 V (the run of commit 4de1456 drawn here).
+The load step is drawn at the corners of the worst undershoot (slow, 125 C) and the worst peak (fast) in the results table. Row loadstep_peak is judged at each corner's own temperature only, and at slow and 125 C the peak reaches 1.345 V (the run of commit b1508f0 drawn here).
 
 ## Using the project
 
@@ -199,10 +199,12 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), xschem, Magic,
 |---|---|
 | `make netlists` | builds the leaf netlists in build/netlist from the xschem schematics |
 | `make gds` | draws the seven drawn leaves with Magic into build/gds and extracts nothing, which is how the planted layout faults are built |
-| `make layout` | draws the seven drawn leaves with Magic into build/gds and writes the merged extractions of ldo_pass and ldo_trim_mux into build/extracted |
+| `make layout` | draws the seven drawn leaves with Magic into build/gds and writes the merged extractions of ldo_pass, ldo_ea, ldo_bias and ldo_trim_mux and the divider's split extraction into build/extracted |
 | `make layout-png` | redraws the layout pictures in doc/layout from build/gds |
 | `make model` | compiles model/ldo.va with OpenVAF into build/model/ldo.osdi |
 | `make records` | runs the model testbench over load, corner and temperature and writes runs/model_records.md |
+| `make gate-caps` | runs benches/gate_caps.sp, the pass device's gate capacitance with and without the model's overlap, beside its extracted wiring |
+| `make iq-branches` | runs the iq testbench at tt and then benches/iq_branches.sp, the quiescent current of each block |
 | `make sim` | builds the netlists and layouts, then powers the macro up at the typical corner and prints the start-up figures |
 | `make -j 3 curves` | runs the testbenches of the curves and redraws the pictures in doc/curves |
 | `make test-trim` | runs the tcltest suite of the trim procedure and of the testbench arithmetic |
@@ -212,17 +214,17 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), xschem, Magic,
 | Configuration | Kind | What it judges |
 |---|---|---|
 | signoff/ldo.toml | models | every row of the specification and the project's own rows on the whole macro, with every drawn leaf extracted, the model against the transistors, and the two planted circuit faults |
-| signoff/ldo_ea.toml | analog | DRC, LVS and extraction of ldo_ea, ldo_bias and ldo_miller, the amplifier's DC gain (at least 60 dB) loaded by the pass device and the Miller network, the rules of ldo_ea, and the planted layout fault of the input pair's well |
-| signoff/ldo_bias.toml | analog | DRC, LVS and extraction of ldo_bias, ldo_ea and ldo_miller, the least headroom of the sinks and loads that vcn and vcp bias through a step of the amplifier's branch currents, and the rules of ldo_bias |
+| signoff/ldo_ea.toml | analog | DRC, LVS and extraction of ldo_ea, ldo_bias and ldo_miller, with the amplifier and the bias on their merged netlists, the amplifier's DC gain (at least 60 dB) loaded by the pass device and the Miller network, the rules of ldo_ea, and the planted layout fault of the input pair's well |
+| signoff/ldo_bias.toml | analog | DRC, LVS and extraction of ldo_bias, ldo_ea and ldo_miller, with the bias and the amplifier on their merged netlists, the least headroom of the sinks and loads that vcn and vcp bias through a step of the amplifier's branch currents, and the rules of ldo_bias |
 | signoff/ldo_pass.toml | analog | DRC, LVS and the merged extraction of ldo_pass, its dropout at 10 mA with the gate at 0.4 V and 2.7 V at its source (at most 300 mV, at -40 C and 125 C at every corner), its rules, and the planted finger-width fault |
-| signoff/ldo_miller.toml | analog | DRC, LVS and extraction of ldo_miller and ldo_cout, the Miller network's zero 1/(2π·Rz·Cc) from an AC testbench (within the 1.8685 to 2.7059 MHz that the loop rows were signed off with), its rules, and the planted Miller-unit fault |
+| signoff/ldo_miller.toml | analog | DRC, LVS and extraction of ldo_miller (the Miller network and the feed-forward capacitor) and ldo_cout, the Miller network's zero 1/(2π·Rz·Cc) from an AC testbench (within the 1.8685 to 2.7059 MHz that the loop rows were signed off with), its rules, and the planted Miller-unit fault |
 | signoff/ldo_cout.toml | analog | DRC, LVS and extraction of ldo_cout, its capacitance at 1 MHz at the slow corner (at least the 109.97 pF of the schematic there), and its rules |
 | signoff/ldo_divider.toml | analog | DRC, LVS and extraction of ldo_divider, the largest step between adjacent taps (at most 0.5 % of the tap voltage, also with 8 mismatch samples), its rules, and the planted layout fault of a tap taken from the wrong unit |
 | signoff/ldo_trim_mux.toml | analog | DRC, LVS and the merged extraction of ldo_trim_mux with the drawn divider, the path resistance from the selected tap to FB at 2.7 V (at most 3 kOhm over codes 0, 1, 7, 15, 16, 24, 30 and 31), and its rules |
 
 The rules testbench of each analog configuration runs layout/rules.py on the cell's GDS. The script measures the largest distance from N+ Activ outside NWell to a contacted substrate tie, which the kit's rule LU.b limits to 20 um, and counts the pairs of facing lines that break the wide-metal spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. ldo_pass, ldo_miller, ldo_cout and ldo_divider have no N+ Activ outside NWell, so their configurations run it with `--no-nplus`, which prints that area in place of the distance, and hold the area to zero. Its figures do not depend on the corner. You can run it on any GDS with one top cell, for example `$PYTHON_EXE layout/rules.py build/gds/ldo_ea.gds`, and it is tested by tests/rules.test on layouts drawn by tests/cases/rules_cases.py.
 
-The testbenches of ldo_ea.toml and ldo_bias.toml take the Miller network from the drawn ldo_miller, and the pass device and the output capacitor from benches/passload.inc, which holds the PDK's devices at the sizes of ldo_pass and ldo_cout, so no ideal source stands between blocks.
+The testbenches of ldo_ea.toml and ldo_bias.toml take the Miller network and the feed-forward capacitor from the drawn ldo_miller, and the pass device and the output capacitor from benches/passload.inc, which holds the PDK's devices at the sizes of ldo_pass and ldo_cout, so no ideal source stands between blocks.
 
 While you work on a block, run one testbench at one corner, for example `signoff sim signoff/ldo.toml loadstep --corner tt -j 2`.
 
@@ -234,6 +236,8 @@ Some decks and configurations are not part of the sign-off and are run by hand, 
 | benches/release.sp | ramps VIN in 1 ms and prints the supply at which the hold lets go, the peak of VOUT and the settled output. Arithmetic in benches/release.meas, tested by tests/release.test |
 | runs/crossings.toml | the crossings of the corners, recorded in runs/crossings.md |
 | runs/mismatch.toml | start-up with 30 mismatch samples at the slow corner, recorded with the mirror and loop samples in runs/mismatch.md |
+| benches/gate_caps.sp | the gate-drain and gate-source capacitance of one finger and of the merged pass device with `pre_layout=0` and `=1`, beside the extracted cell (`make gate-caps`, recorded in runs/extraction.md). Arithmetic in benches/gate_caps.meas, tested by tests/gate_caps.test |
+| benches/iq_branches.sp | the quiescent current of each block from its devices' terminal currents, at 0.1 and 10 mA (`make iq-branches`, recorded in runs/quiescent_branches.md). benches/iq_branches.tcl writes its save and sum lines, benches/handrun.tcl runs it on a signoff run's header and cells. Arithmetic in benches/iq_branches.meas, tested by tests/iq_branches.test |
 
 ## Trim procedure
 
@@ -254,7 +258,7 @@ ldotrim::verify $code                     ;# reads the code again against 1.2 V 
 | -minimum, -maximum | 0.9, 1.5 | readings outside this range are refused |
 | -tolerance | 0.5 | tester limit of `verify`, in percent of the target |
 
-`search` and `verify` stop with an error coded `LDOTRIM` and a kind (MISSING, GARBLED, RANGE, NOTRISING, LIMIT, INSTRUMENT, USAGE) on a missing or garbled reading, on a reading outside the possible range, on codes whose outputs do not rise with the code and on a code outside the tester limit. In the trim testbench (benches/trim.tcl) the instrument is ngspice, driven through one pipe for each run. The testbench powers the macro up in a transient and then pauses and resumes it at each new code, because a DC operating point of the whole macro is not reliable.
+`search` and `verify` stop with an error coded `LDOTRIM` and a kind (MISSING, GARBLED, RANGE, NOTRISING, LIMIT, INSTRUMENT, USAGE) on a missing or garbled reading, on a reading outside the possible range, on codes whose outputs do not rise with the code and on a code outside the tester limit. In the trim testbench (benches/trim.tcl) the instrument is ngspice, driven through one pipe for each run. The testbench starts a transient from the operating point that Newton finds from the guesses of benches/nodeset.inc, and then pauses and resumes it at each new code, reading VOUT every microsecond until two readings agree within 10 uV, because an operating point at each code alone would not show that the output has settled.
 
 ## Open items
 

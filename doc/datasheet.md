@@ -67,6 +67,20 @@ Drive the trim pins from your input-supply domain (a fuse bank or a test registe
 
 The loop is compensated for the macro's own 100 pF. With 30 pF of host capacitance the phase margin at 0.1 mA and the undershoot of a 0.1 to 10 mA step still meet their limits (the two host-capacitance rows of the results). Larger host capacitance lowers the light-load phase margin, so keep decoupling on the rail within 30 pF and place it close to VOUT.
 
+## Quiescent current
+
+The macro draws its quiescent current from VIN through four blocks, and the divider's 40 uA from VOUT through the pass device. The table gives each block's share at tt (3.3 V, 25 C), from the terminal currents of its own devices (`make iq-branches` on commit b1508f0, every leaf but the hold extracted, recorded in runs/quiescent_branches.md). The bias branch counts the 5 uA that the host sends into IBIAS, because the bench draws it from VIN.
+
+| Block | 0.1 mA load | 10 mA load |
+|---|---|---|
+| Error amplifier (ldo_ea), 40 uA tail and two 10 uA output branches | 61.9 uA | 61.9 uA |
+| Bias (ldo_bias), with the 5 uA into IBIAS | 10.5 uA | 10.5 uA |
+| Start-up hold (ldo_hold), released | 4.3 uA | 4.3 uA |
+| Trim multiplexer (ldo_trim_mux), rail, inverters and pin pulls at code 16 | 0.2 uA | 0.2 uA |
+| Feedback divider (ldo_divider) | 40.4 uA | 40.4 uA |
+| Sum | 117.29 uA | 117.27 uA |
+| Input current less the load current (row quiescent_current) | 117.29 uA | 117.27 uA |
+
 ## Results
 
 The figures below come from `signoff run signoff/ldo.toml` in the CI run of commit 4de1456 (a clean clone, `bash .ci/run`, 2026-12-26). In every row the seven drawn leaves are their extracted layouts (capacitance only), and the start-up hold is a schematic with estimated wire loads; rows whose testbench holds only drawn leaves say so in the last column. "Worst" is the worst figure over the corners and the settings that the row names, and "Where" gives the corner (tt: 3.3 V, 25 C; slow: ss, 2.7 V, -40 C, wcs resistors and capacitors; fast: ff, 3.6 V, 125 C, bcs) and the settings that gave it. A row with a sample number ran with 8 fixed-seed mismatch samples.
@@ -158,7 +172,7 @@ The model testbench (benches/model.tcl) takes every parameter from block runs of
 
 runs/model_records.md gives the model's PSRR and output impedance from 10 Hz to 100 MHz at 0.1, 1 and 10 mA, at each corner and at -40 and 125 C, beside the transistors' PSRR from the same runs (`make records`). The model has no internal poles of the amplifier, so above a few MHz it departs from the transistors.
 
-Over the 18 settings of those records, the model's PSRR lies within 1.0 dB of the transistors' from 10 Hz to 1 MHz, within 6.1 dB at 10 MHz and within 4.0 dB at 100 MHz (`make records` on commit 4de1456).
+Over the 18 settings of those records, the model's PSRR lies within 1.0 dB of the transistors' from 10 Hz to 1 MHz, within 3.3 dB at 10 MHz and within 2.7 dB at 100 MHz (`make records` on commit b1508f0).
 
 ## Curves
 
