@@ -277,6 +277,10 @@ proc bench::powerUp {volts temperature load code} {
         lappend commands "alterparam trimbit$bit=[expr {($code >> $bit) & 1}]"
     }
     lappend commands reset
+
+    # Take the ramp of benches/optran.inc where Newton fails from the guesses
+    # ngspice's own ramp stopped on a step too small at ss, -40 C and 3.6 V.
+    lappend commands "optran 1 0 0 10n 40u 20u"
     send $commands
     set now 0.0
     set running 0
