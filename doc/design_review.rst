@@ -171,7 +171,7 @@ The plan of the regulator was reviewed before design work by reviewers who had n
      - The same CI run cost 125 CPU minutes on one machine and 204 on another of the same kind, before the enable mode and the assembled macro add rows.
      - CI cost
      - Operating points from an initial guess typed into each testbench where it converges at every corner, with the ramp kept as the fallback, and settling that stops once the output is shown settled. Every run still finds its own trim code.
-     - runs/operating_point.md, CI's wall and CPU time in the README
+     - runs/operating_point.md, CI's wall and CPU time in the README. The run time is still above its aim and stands in signoff/pending
    * - G3
      - ldo.toml runs ngspice with KLU, which stops a .noise analysis, so an output-noise row could not run.
      - a planned row cannot run
@@ -185,7 +185,7 @@ The plan of the regulator was reviewed before design work by reviewers who had n
    * - G5
      - Row mirror_margin ran slow only at -40 C, while the load mirror has the least headroom at ss, 2.7 V and 125 C: 0.51 mV over the 8 samples once the gate overlap was kept.
      - the specification's technique could fail unseen
-     - Row mirror_margin_hot runs the mirrors testbench at slow and 125 C with 8 samples, and each change to the load step was checked against it. With the feed-forward capacitor the least headroom there is MIRROR_HOT.
+     - Row mirror_margin_hot runs the mirrors testbench at slow and 125 C with 8 samples, and each change to the load step was checked against it. With the feed-forward capacitor the least headroom there is 1.99 mV (sample 4), on the load mirror's output device, in the CI run of commit defdca6.
      - row mirror_margin_hot
    * - H1
      - Making the searches cheaper cannot pay for the rows still to come, because every trim run repeats the same search, and sharing one search for each sample would save the most.

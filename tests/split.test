@@ -7,7 +7,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases split]
 
 # Split one case's couplings and return the exit status, the messages and the netlist
-proc split_case {name {ext known.ext} {magic known_magic.spice}} {
+proc split_case {name {ext known_ext.txt} {magic known_magic.spice}} {
     puts "  splitting the couplings of $name with $ext"
     set temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
     set result [file join $temporary split-[pid]-$name]
@@ -82,7 +82,7 @@ test split-2.4 {a floating net that is the body of no resistor fails} -body {
 } -result {1 1 {}}
 
 test split-2.5 {a body that belongs to two resistors fails} -body {
-    lassign [split_case known.spice two_resistors.ext] status messages text
+    lassign [split_case known.spice two_resistors_ext.txt] status messages text
     list $status [string match "*body a_400_0# belongs to two resistors*" $messages] $text
 } -result {1 1 {}}
 

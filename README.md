@@ -85,89 +85,90 @@ Below the supply at which the hold takes the gate (about 1.09 V at tt, 1.39 V at
 
 ## Results
 
-The table below is build/signoff/ldo/spec/table.md as `signoff run signoff/ldo.toml` wrote it in `bash .ci/run` on a clean clone of commit 4de1456 (2026-12-26), which ended SIGNOFF OPEN: every row is met except loadstep_peak, which is listed in signoff/pending and marked out of reach. In every row the seven drawn leaves (ldo_pass, ldo_ea, ldo_bias, ldo_miller, ldo_cout, ldo_divider, ldo_trim_mux) are their extracted layouts, capacitance only, and ldo_hold is a schematic with estimated wire loads. signoff words the status of each row whose testbench includes ldo_hold "on the schematic" for that reason, and "met" where the testbench holds drawn leaves only (dropout, the trim pins, the path resistance and the multiplexer's gates). The model row compares the Verilog-A model, with its parameters taken from block runs of the same netlist, against the whole macro on transistors. "Where" names the corner (tt: 3.3 V, 25 C; slow: ss, 2.7 V, -40 C, wcs resistors and capacitors; fast: ff, 3.6 V, 125 C, bcs) and the settings that gave the worst figure; "sample" marks a mismatch sample.
+The table below is build/signoff/ldo/spec/table.md as `signoff run signoff/ldo.toml` wrote it in `bash .ci/run` on a clean clone of commit defdca6 (2026-12-26), which ended SIGNOFF OPEN: every row is met except loadstep_peak, which is listed in signoff/pending and marked out of reach. In every row the seven drawn leaves (ldo_pass, ldo_ea, ldo_bias, ldo_miller, ldo_cout, ldo_divider, ldo_trim_mux) are their extracted layouts, capacitance only, with the MOS leaves on their merged netlists with the gate overlap kept and the divider on its split netlist, and ldo_hold is a schematic with estimated wire loads. signoff words the status of each row whose testbench includes ldo_hold "on the schematic" for that reason, and "met" where the testbench holds drawn leaves only (dropout, the trim pins, the path resistance and the multiplexer's gates). The model row compares the Verilog-A model, with its parameters taken from block runs of the same netlist, against the whole macro on transistors. "Where" names the corner (tt: 3.3 V, 25 C; slow: ss, 2.7 V, -40 C, wcs resistors and capacitors; fast: ff, 3.6 V, 125 C, bcs) and the settings that gave the worst figure; "sample" marks a mismatch sample.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output after trim at 0.1 and 10 mA over the input and temperature ranges | at least 1.182, at most 1.218 | 1.199 | V | slow temp=125 vdd=3.6 | 1.199 | 1.1994 | met on the schematic |
-| Output after trim with mismatch at 0.1 and 10 mA over the input and temperature ranges | at least 1.182, at most 1.218 | 1.1977 | V | fast temp=125 vdd=3.6 sample 5 | 1.1977 | 1.2015 | met on the schematic |
-| Untrimmed output error at 25 C, 3.3 V and 1 mA, with mismatch | at most 3 | 0.3251 | % | slow temp=-40 vdd=2.7 sample 8 | 0.0642 | 0.3251 | met on the schematic (stretch) |
-| Trim range below the untrimmed output | at least 5 | 6.0465 | % | slow | 6.0465 | 6.0534 | met on the schematic |
-| Trim range above the untrimmed output | at least 5 | 6.4523 | % | tt | 6.4523 | 6.4604 | met on the schematic |
-| Largest output step between adjacent trim codes | at most 0.5 | 0.46494 | % | slow | 0.46056 | 0.46494 | met on the schematic |
-| PSRR at 1 kHz and 10 mA | at least 45 | 62.606 | dB | fast temp=125 | 62.606 | 73.178 | met on the schematic |
-| PSRR at 100 kHz and 10 mA | at least 20 | 25.144 | dB | slow temp=125 | 25.144 | 33.331 | met on the schematic |
-| Undershoot for a 0.1 to 10 mA load step with 1 us edges | at most 150 | 135.05 | mV | slow temp=125 | 74.769 | 135.05 | met on the schematic |
-| Loop phase margin at 0.1 and 10 mA | at least 45 | 59.55 | deg | fast iload=0.0001 temp=-40 | 59.55 | 108.75 | met on the schematic |
+| Output after trim at 0.1 and 10 mA over the input and temperature ranges | at least 1.182, at most 1.218 | 1.1991 | V | fast temp=125 vdd=3.6 | 1.1991 | 1.1996 | met on the schematic |
+| Output after trim with mismatch at 0.1 and 10 mA over the input and temperature ranges | at least 1.182, at most 1.218 | 1.2025 | V | fast temp=-40 vdd=3.6 sample 7 | 1.1977 | 1.2025 | met on the schematic |
+| Untrimmed output error at 25 C, 3.3 V and 1 mA, with mismatch | at most 3 | 0.2547 | % | slow temp=-40 vdd=2.7 sample 5 | 0.001 | 0.2547 | met on the schematic (stretch) |
+| Trim range below the untrimmed output | at least 5 | 6.0411 | % | slow | 6.0411 | 6.0504 | met on the schematic |
+| Trim range above the untrimmed output | at least 5 | 6.4556 | % | tt | 6.4556 | 6.4652 | met on the schematic |
+| Largest output step between adjacent trim codes | at most 0.5 | 0.46826 | % | slow | 0.46234 | 0.46826 | met on the schematic |
+| PSRR at 1 kHz and 10 mA | at least 45 | 62.526 | dB | fast temp=125 | 62.526 | 72.797 | met on the schematic |
+| PSRR at 100 kHz and 10 mA | at least 20 | 25.027 | dB | slow temp=125 | 25.027 | 33.283 | met on the schematic |
+| Undershoot for a 0.1 to 10 mA load step with 1 us edges | at most 150 | 127.06 | mV | slow temp=125 | 72.053 | 127.06 | met on the schematic |
+| Loop phase margin at 0.1 and 10 mA | at least 45 | 68.469 | deg | fast iload=0.0001 temp=-40 | 68.469 | 121.39 | met on the schematic |
 | Pass-device dropout at 10 mA, 2.7 V at its source, gate at 0.4 V | at most 300 | 69.583 | mV | slow | 69.583 | 69.583 | met |
 | Input current less the load current | at most 120 | 117.29 | uA | tt | 117.27 | 117.29 | met on the schematic |
 | Untrimmed output after power-up at the design centre | at least 1.182, at most 1.218 | 1.1994 | V | tt | 1.1994 | 1.1994 | met on the schematic |
 | Untrimmed output after power-up lies inside the trim range | at least 1.14, at most 1.26 | 1.1992 | V | slow | 1.1992 | 1.1994 | met on the schematic |
-| Model against transistors, PSRR at 100 kHz and 10 mA | at most 3 | 0.0249 | dB | fast temp=-40 vdd=3.6 | 0.018 | 0.0249 | met on the schematic |
-| Peak of VOUT during power-up | at most 1.32 | 1.2364 | V | slow | 1.1993 | 1.2364 | met on the schematic |
-| Peak of VOUT after the falling load edge | at most 1.32 | 1.3241 | V | fast | 1.2824 | 1.3241 | missed on the schematic |
-| Least saturation headroom of any mirror device through the load step | at least 0 | 13.29 | mV | fast sample 6 | 13.29 | 41.722 | met on the schematic |
-| Peak of VOUT while the supply rises and falls in 100 us and in 1 ms with the reference and bias present | at most 1.32 | 1.2348 | V | slow | 1.2235 | 1.2348 | met on the schematic |
+| Model against transistors, PSRR at 100 kHz and 10 mA | at most 3 | 0.0259 | dB | fast temp=-40 vdd=3.6 | 0.0183 | 0.0259 | met on the schematic |
+| Peak of VOUT during power-up | at most 1.32 | 1.2313 | V | slow | 1.1994 | 1.2313 | met on the schematic |
+| Peak of VOUT after the falling load edge | at most 1.32 | 1.3288 | V | fast | 1.283 | 1.3288 | missed on the schematic |
+| Least saturation headroom of any mirror device through the load step | at least 0 | 15.618 | mV | fast sample 7 | 15.618 | 40.748 | met on the schematic |
+| Least saturation headroom of any mirror device through the load step at ss, 2.7 V and 125 C | at least 0 | 1.992 | mV | slow temp=125 sample 4 | 1.992 | 6.9275 | met on the schematic |
+| Peak of VOUT while the supply rises and falls in 100 us and in 1 ms with the reference and bias present | at most 1.32 | 1.2316 | V | slow | 1.2209 | 1.2316 | met on the schematic |
 | Untrimmed output once the supply is up after each ramp | at least 1.14, at most 1.26 | 1.1992 | V | slow | 1.1992 | 1.1994 | met on the schematic |
 | Code read from open trim pins, at power-up and after the tester lets go | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met |
 | Code read after the tester drives the pins and lets go | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met |
-| Resistance from the selected tap to FB at the corner supply | at most 3 | 2.3089 | kOhm | slow | 0.98088 | 2.3089 | met |
-| Largest gate voltage of any multiplexer device once the supply is up | at most 3.3 | 3.185 | V | fast | 2.0143 | 3.185 | met |
+| Resistance from the selected tap to FB at the corner supply | at most 3 | 2.3112 | kOhm | slow | 0.98088 | 2.3112 | met |
+| Largest gate voltage of any multiplexer device once the supply is up | at most 3.3 | 3.1878 | V | fast | 2.0203 | 3.1878 | met |
 | Largest gate-source or gate-drain voltage of any device in the macro, settled at 1 mA | at most 3.3 | 3.1405 | V | fast | 1.967 | 3.1405 | met on the schematic |
-| Loop phase margin at 0.1 mA with the largest host capacitance allowed on VOUT | at least 45 | 56.297 | deg | fast chost=30p iload=0.0001 temp=-40 | 56.297 | 68.732 | met on the schematic |
-| Undershoot for the 0.1 to 10 mA load step with the largest host capacitance allowed on VOUT | at most 150 | 135.61 | mV | slow chost=30p temp=125 | 74.824 | 135.61 | met on the schematic |
+| Loop phase margin at 0.1 mA with the largest host capacitance allowed on VOUT | at least 45 | 63.545 | deg | fast chost=30p iload=0.0001 temp=-40 | 63.545 | 74.338 | met on the schematic |
+| Undershoot for the 0.1 to 10 mA load step with the largest host capacitance allowed on VOUT | at most 150 | 128.66 | mV | slow chost=30p temp=125 | 72.55 | 128.66 | met on the schematic |
 
-In the same run signoff noted, for the psrr, loadstep, loop, iq and mirrors testbenches, that an operating point converged only through ngspice's transient fallback, so a node may float or be unsettled. That is how those testbenches find it: direct Newton, gmin and source stepping fail on the whole macro at several corners, so benches/optran.inc has ngspice ramp every source over 20 us and settle for 20 us more. Its comment records VOUT moving less than 30 uV between 40 and 60 us at tt and slow, at 0.1 and 10 mA; that check was not repeated in this run.
+Every testbench that needs the whole macro's operating point (psrr, loadstep, loop, iq, mirrors, the macro deck of the model testbench and both starts of each trim run) starts Newton from the guesses in benches/nodeset.inc, straight lines in the supply and the temperature fitted over the three corners, and ngspice takes the optran ramp of benches/optran.inc (every source ramped over 40 us and settled for 20 us) only where Newton fails. In that run Newton failed from the guesses in 3 of the 32 mirrors runs and 5 of the 108 trim runs, all at ss and -40 C with a mismatch sample, and those took the ramp (signoff noted it for the mirrors testbench). The model testbench's block deck has no guesses and took the ramp at 10 of its 12 settings. runs/operating_point.md compares the two ways on the same netlists. The load-step, loop and 100 kHz PSRR figures agree to the fifth digit, the 1 kHz PSRR at slow and -40 C to the third, and the trim outputs are 90 to 140 uV higher, because the ramp left the hold's node hn unsettled and VOUT was still creeping by a few uV a microsecond when the old settling check took it as settled.
 
-Those testbenches now start Newton from the guesses in benches/nodeset.inc, which are straight lines in the supply and the temperature fitted over the three corners, and ngspice takes the optran ramp only where Newton fails. In the runs of runs/operating_point.md no ramp was taken, and a load-step run costs about a third less CPU. The figures moved in the fifth digit at most, because the ramp leaves the hold's node hn unsettled, and its leakage moves VOUT by a few tens of uV.
-
-The same CI run signed off every drawn leaf. Each of the seven analog configurations ended SIGNOFF PASS, with zero DRC errors and an LVS match for every cell that it lists, from its extracted layouts:
+The same CI run signed off every drawn leaf. Each of the seven analog configurations ended SIGNOFF PASS, with zero DRC errors and an LVS match for every cell that it lists, from its extracted layouts, ldo_ea, ldo_bias, ldo_pass and ldo_trim_mux on their merged netlists:
 
 | Configuration | Row | Limit | Worst | Where |
 |---|---|---|---|---|
 | ldo_ea.toml | DC gain of the amplifier biased by ldo_bias, at 1 mA | at least 60 dB | 67.4 dB | fast |
-| ldo_bias.toml | least headroom of the amplifier's sinks and loads through a current step | at least 0 mV | 22.7 mV | fast |
+| ldo_bias.toml | least headroom of the amplifier's sinks and loads through a current step | at least 0 mV | 25.8 mV | fast |
 | ldo_pass.toml | dropout of the drawn pass device at 10 mA, 2.7 V at its source, gate at 0.4 V | at most 300 mV | 95.7 mV | slow, 125 C |
-| ldo_miller.toml | zero 1/(2π·Rz·Cc) | 1.8685 to 2.7059 MHz | 1.8699 MHz | slow (2.7039 MHz at fast) |
+| ldo_miller.toml | zero 1/(2π·Rz·Cc) | 1.8685 to 2.7059 MHz | 1.8700 MHz | slow |
 | ldo_cout.toml | capacitance at 1 MHz | at least 109.97 pF | 110.13 pF | slow |
-| ldo_divider.toml | largest step between adjacent taps, also with 8 mismatch samples | at most 0.5 % | 0.433 % | slow, sample 2 |
-| ldo_trim_mux.toml | largest path resistance from the selected tap to FB at 2.7 V | at most 3 kOhm | 2.32 kOhm | slow |
+| ldo_divider.toml | largest step between adjacent taps, also with 8 mismatch samples | at most 0.5 % | 0.433 % | slow, with mismatch |
+| ldo_trim_mux.toml | largest path resistance from the selected tap to FB at 2.7 V | at most 3 kOhm | 2.33 kOhm | slow |
 
-The largest distance from an N+ area to a substrate tie is 13.1 um in ldo_ea, 6.37 um in ldo_bias and 12.75 um in ldo_trim_mux (LU.b, at most 20 um), the other four leaves have no N+ Activ outside NWell, and no leaf breaks a wide-metal spacing rule. The drawn areas are 2,525 um² (ldo_pass), 31,883 um² (ldo_ea), 4,347 um² (ldo_bias), 8,625 um² (ldo_miller), 74,427 um² (ldo_cout), 7,312 um² (ldo_divider) and 34,612 um² (ldo_trim_mux). Every planted fault was caught: the input pair's well tied to VIN (ldo_ea) and a divider tap taken from the wrong unit (ldo_divider) by LVS, the pass device's finger width typed as 1 um (120 um over its 120 fingers, in the schematic and the layout) by the dropout rows of ldo_pass.toml and ldo.toml, and four Miller units typed where there are two, which double Cc, by the zero row of ldo_miller.toml and the 100 kHz PSRR row of ldo.toml.
+The largest distance from an N+ area to a substrate tie is 13.1 um in ldo_ea, 6.37 um in ldo_bias and 12.75 um in ldo_trim_mux (LU.b, at most 20 um), the other four leaves have no N+ Activ outside NWell, and no leaf breaks a wide-metal spacing rule. The drawn areas are 2,525 um² (ldo_pass), 31,883 um² (ldo_ea), 4,347 um² (ldo_bias), 10,862 um² (ldo_miller), 74,427 um² (ldo_cout), 7,312 um² (ldo_divider) and 34,612 um² (ldo_trim_mux). Every planted fault was caught: the input pair's well tied to VIN (ldo_ea) and a divider tap taken from the wrong unit (ldo_divider) by LVS, the pass device's finger width typed as 1 um (120 um over its 120 fingers, in the schematic and the layout) by the dropout rows of ldo_pass.toml and ldo.toml, and four Miller units typed where there are two, which double Cc, by the zero row of ldo_miller.toml and the 100 kHz PSRR row of ldo.toml.
 
-The whole CI run took 18.9 minutes wall and 124.4 CPU minutes (122.9 user, 1.4 system) on 8 cores. Each configuration and step took, from the lines that .ci/run and `make test` print:
+## Run time
 
-| Step | Wall | CPU |
-|---|---|---|
-| `make sim` on the clean clone (netlists, layouts, extractions, start-up at tt) | 108 s | 111 s |
-| trim procedure tests (tcltest, 318 cases) | 15 s | 14 s |
-| signoff/ldo.toml | 939 s | 7,111 s |
-| signoff/ldo_ea.toml | 8 s | 26 s |
-| signoff/ldo_bias.toml | 9 s | 39 s |
-| signoff/ldo_pass.toml | 9 s | 20 s |
-| signoff/ldo_miller.toml | 9 s | 21 s |
-| signoff/ldo_cout.toml | 6 s | 15 s |
-| signoff/ldo_divider.toml | 7 s | 23 s |
-| signoff/ldo_trim_mux.toml | 20 s | 73 s |
+The CI run of commit defdca6 took 44.3 minutes wall and 254.8 CPU minutes (252.6 user, 2.3 system) on this 8-core machine, while a second sign-off of an older commit shared the machine at a lower priority for all but its last minutes, which lengthened its wall time. The CI run of the commit before it, ab2d909, with the machine to itself, took 41.0 minutes wall and 242.4 CPU minutes (240.1 user, 2.3 system), and stopped on the one trim run that the next commit mended (doc/failures/trim-start-from-guesses-at-cold.md). Both are above the 30 minutes and about 130 CPU minutes that CI aims at, and the item stands in signoff/pending. CALIBRATION
 
-The time of each testbench of signoff/ldo.toml in that run, from the first and last file that each run wrote in its run folder (one ngspice thread a run):
+| Step | Wall, defdca6 | CPU, defdca6 | Wall, ab2d909 | CPU, ab2d909 |
+|---|---|---|---|---|
+| `make sim` on the clean clone (netlists, layouts, extractions, start-up at tt) | 267 s | 271 s | 267 s | 270 s |
+| trim procedure and testbench arithmetic tests (tcltest, 337 cases) | 32 s | 31 s | 31 s | 31 s |
+| signoff/ldo.toml | 2,042 s | 14,086 s | 1,866 s | 13,395 s |
+| signoff/ldo_ea.toml | 24 s | 60 s | 23 s | 54 s |
+| signoff/ldo_bias.toml | 17 s | 59 s | 18 s | 58 s |
+| signoff/ldo_pass.toml | 23 s | 49 s | 24 s | 50 s |
+| signoff/ldo_miller.toml | 21 s | 44 s | 22 s | 42 s |
+| signoff/ldo_cout.toml | 17 s | 38 s | 13 s | 34 s |
+| signoff/ldo_divider.toml | 22 s | 59 s | 17 s | 52 s |
+| signoff/ldo_trim_mux.toml | 189 s | 582 s | 172 s | 549 s |
+
+The time of each testbench of signoff/ldo.toml in the run of defdca6, from the first and last file that each run wrote in its run folder (one ngspice thread a run, so it is a run's wall time, lengthened by the shared machine). The AC testbenches (loop, psrr) write their files only at the end and read short.
 
 | Testbench | Runs | Seconds a run | Minutes in all |
 |---|---|---|---|
-| trim | 108 | 32 | 57.1 |
-| mirrors | 24 | 41 | 16.3 |
-| loadstep | 15 | 50 | 12.4 |
-| loop | 18 | 28 | 8.5 |
-| model | 12 | 41 | 8.2 |
-| startup | 3 | 84 | 4.2 |
-| trimrange | 3 | 69 | 3.5 |
-| powercycle | 3 | 54 | 2.7 |
-| trimpins | 3 | 29 | 1.4 |
-| psrr | 6 | 14 | 1.4 |
-| gates | 3 | 18 | 0.9 |
-| iq | 1 | 24 | 0.4 |
+| trim | 108 | 67 | 120.1 |
+| mirrors | 32 | 102 | 54.5 |
+| loadstep | 15 | 124 | 31.1 |
+| model | 12 | 71 | 14.1 |
+| startup | 3 | 236 | 11.8 |
+| trimrange | 3 | 207 | 10.4 |
+| powercycle | 3 | 171 | 8.5 |
+| trimpins | 3 | 102 | 5.1 |
+| gates | 3 | 57 | 2.9 |
+| loop | 18 | 4 | 1.3 |
+| iq | 1 | 45 | 0.8 |
+| psrr | 6 | 3 | 0.3 |
 | dropout | 1 | below 1 | 0.0 |
-| all 13 testbenches | 200 | | 117.0 |
+| all 13 testbenches | 208 | | 260.8 |
 
 ## Behavioural model
 
@@ -264,7 +265,8 @@ ldotrim::verify $code                     ;# reads the code again against 1.2 V 
 
 Everything not met is listed in signoff/pending, which CI prints. In short:
 
-- The peak of VOUT after the falling load edge is 1.324 V at the fast corner and 1.343 V at ss, 2.7 V and 125 C (not a row setting), with every drawn leaf extracted, above the 1.32 V kept for the 1.2 V devices on the rail. Seven attempts, each with its run, and the analysis that shows the row out of reach within the quiescent-current limit are in runs/loadstep_peak.md, and the row carries `out_of_reach` in signoff/ldo.toml. The analysis of the peak itself is in doc/failures/overshoot-peak-fast.md.
+- The peak of VOUT after the falling load edge is 1.329 V at the fast corner and 1.345 V at ss, 2.7 V and 125 C (not a row setting), with every drawn leaf extracted and the gate overlap kept, above the 1.32 V kept for the 1.2 V devices on the rail. Seven attempts, each with its run, and the analysis that shows the row out of reach within the quiescent-current limit are in runs/loadstep_peak.md, and the row carries `out_of_reach` in signoff/ldo.toml. The analysis of the peak itself is in doc/failures/overshoot-peak-fast.md. The feed-forward capacitor has since freed cold phase margin and undershoot that a smaller Cc could spend on the peak, which has not been tried.
+- The CI run takes 41 to 44 minutes wall and 242 to 255 CPU minutes on the 8-core machine that measured it, above the 30 minutes and about 130 CPU minutes aimed at (see "Run time").
 - While the hold is asserted with IBIAS absent and VIN at 3.6 V, the pass device is off with its gate at VIN and its drain at 0 V, and 14 devices see more than 3.3 V across a gate. The gates testbench judges only the released state. The datasheet tells you to apply IBIAS with VIN.
 - Not built yet, and listed as such: the enable mode with its five rows, the drawn start-up hold, the assembled macro with its LEF and its own configuration, and the regulation rows (load and line regulation, line transient, output noise).
 

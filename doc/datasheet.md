@@ -83,40 +83,40 @@ The macro draws its quiescent current from VIN through four blocks, and the divi
 
 ## Results
 
-The figures below come from `signoff run signoff/ldo.toml` in the CI run of commit 4de1456 (a clean clone, `bash .ci/run`, 2026-12-26). In every row the seven drawn leaves are their extracted layouts (capacitance only), and the start-up hold is a schematic with estimated wire loads; rows whose testbench holds only drawn leaves say so in the last column. "Worst" is the worst figure over the corners and the settings that the row names, and "Where" gives the corner (tt: 3.3 V, 25 C; slow: ss, 2.7 V, -40 C, wcs resistors and capacitors; fast: ff, 3.6 V, 125 C, bcs) and the settings that gave it. A row with a sample number ran with 8 fixed-seed mismatch samples.
+The figures below come from `signoff run signoff/ldo.toml` in the CI run of commit defdca6 (a clean clone, `bash .ci/run`, 2026-12-26). In every row the seven drawn leaves are their extracted layouts (capacitance only), with the model's gate overlap kept on every extracted MOS, and the start-up hold is a schematic with estimated wire loads; rows whose testbench holds only drawn leaves say so in the last column. "Worst" is the worst figure over the corners and the settings that the row names, and "Where" gives the corner (tt: 3.3 V, 25 C; slow: ss, 2.7 V, -40 C, wcs resistors and capacitors; fast: ff, 3.6 V, 125 C, bcs) and the settings that gave it. A row with a sample number ran with 8 fixed-seed mismatch samples.
 
 | Row | Limit | Worst | Unit | Where | Status | From |
 |---|---|---|---|---|---|---|
-| Output after trim at 0.1 and 10 mA over the input and temperature ranges | at least 1.182, at most 1.218 | 1.199 | V | slow temp=125 vdd=3.6 | met | transistors, every leaf but ldo_hold extracted |
-| Output after trim with mismatch at 0.1 and 10 mA over the input and temperature ranges | at least 1.182, at most 1.218 | 1.1977 | V | fast temp=125 vdd=3.6 sample 5 | met | transistors, every leaf but ldo_hold extracted |
-| Untrimmed output error at 25 C, 3.3 V and 1 mA, with mismatch | at most 3 | 0.3251 | % | slow temp=-40 vdd=2.7 sample 8 | met (stretch) | transistors, every leaf but ldo_hold extracted |
-| Trim range below the untrimmed output | at least 5 | 6.0465 | % | slow | met | transistors, every leaf but ldo_hold extracted |
-| Trim range above the untrimmed output | at least 5 | 6.4523 | % | tt | met | transistors, every leaf but ldo_hold extracted |
-| Largest output step between adjacent trim codes | at most 0.5 | 0.46494 | % | slow | met | transistors, every leaf but ldo_hold extracted |
-| PSRR at 1 kHz and 10 mA | at least 45 | 62.606 | dB | fast temp=125 | met | transistors, every leaf but ldo_hold extracted |
-| PSRR at 100 kHz and 10 mA | at least 20 | 25.144 | dB | slow temp=125 | met | transistors, every leaf but ldo_hold extracted |
-| Undershoot for a 0.1 to 10 mA load step with 1 us edges | at most 150 | 135.05 | mV | slow temp=125 | met | transistors, every leaf but ldo_hold extracted |
-| Loop phase margin at 0.1 and 10 mA | at least 45 | 59.55 | deg | fast iload=0.0001 temp=-40 | met | transistors, every leaf but ldo_hold extracted |
+| Output after trim at 0.1 and 10 mA over the input and temperature ranges | at least 1.182, at most 1.218 | 1.1991 | V | fast temp=125 vdd=3.6 | met | transistors, every leaf but ldo_hold extracted |
+| Output after trim with mismatch at 0.1 and 10 mA over the input and temperature ranges | at least 1.182, at most 1.218 | 1.2025 | V | fast temp=-40 vdd=3.6 sample 7 | met | transistors, every leaf but ldo_hold extracted |
+| Untrimmed output error at 25 C, 3.3 V and 1 mA, with mismatch | at most 3 | 0.2547 | % | slow temp=-40 vdd=2.7 sample 5 | met (stretch) | transistors, every leaf but ldo_hold extracted |
+| Trim range below the untrimmed output | at least 5 | 6.0411 | % | slow | met | transistors, every leaf but ldo_hold extracted |
+| Trim range above the untrimmed output | at least 5 | 6.4556 | % | tt | met | transistors, every leaf but ldo_hold extracted |
+| Largest output step between adjacent trim codes | at most 0.5 | 0.46826 | % | slow | met | transistors, every leaf but ldo_hold extracted |
+| PSRR at 1 kHz and 10 mA | at least 45 | 62.526 | dB | fast temp=125 | met | transistors, every leaf but ldo_hold extracted |
+| PSRR at 100 kHz and 10 mA | at least 20 | 25.027 | dB | slow temp=125 | met | transistors, every leaf but ldo_hold extracted |
+| Undershoot for a 0.1 to 10 mA load step with 1 us edges | at most 150 | 127.06 | mV | slow temp=125 | met | transistors, every leaf but ldo_hold extracted |
+| Loop phase margin at 0.1 and 10 mA | at least 45 | 68.469 | deg | fast iload=0.0001 temp=-40 | met | transistors, every leaf but ldo_hold extracted |
 | Pass-device dropout at 10 mA, 2.7 V at its source, gate at 0.4 V | at most 300 | 69.583 | mV | slow | met | transistors, drawn leaves only, all extracted |
 | Input current less the load current | at most 120 | 117.29 | uA | tt | met | transistors, every leaf but ldo_hold extracted |
 | Untrimmed output after power-up at the design centre | at least 1.182, at most 1.218 | 1.1994 | V | tt | met | transistors, every leaf but ldo_hold extracted |
 | Untrimmed output after power-up lies inside the trim range | at least 1.14, at most 1.26 | 1.1992 | V | slow | met | transistors, every leaf but ldo_hold extracted |
-| Model against transistors, PSRR at 100 kHz and 10 mA | at most 3 | 0.0249 | dB | fast temp=-40 vdd=3.6 | met | model and transistors, every leaf but ldo_hold extracted |
-| Peak of VOUT during power-up | at most 1.32 | 1.2364 | V | slow | met | transistors, every leaf but ldo_hold extracted |
-| Peak of VOUT after the falling load edge | at most 1.32 | 1.3241 | V | fast | missed, out of reach | transistors, every leaf but ldo_hold extracted |
-| Least saturation headroom of any mirror device through the load step | at least 0 | 13.29 | mV | fast sample 6 | met | transistors, every leaf but ldo_hold extracted |
-| Peak of VOUT while the supply rises and falls in 100 us and in 1 ms with the reference and bias present | at most 1.32 | 1.2348 | V | slow | met | transistors, every leaf but ldo_hold extracted |
+| Model against transistors, PSRR at 100 kHz and 10 mA | at most 3 | 0.0259 | dB | fast temp=-40 vdd=3.6 | met | model and transistors, every leaf but ldo_hold extracted |
+| Peak of VOUT during power-up | at most 1.32 | 1.2313 | V | slow | met | transistors, every leaf but ldo_hold extracted |
+| Peak of VOUT after the falling load edge | at most 1.32 | 1.3288 | V | fast | missed, out of reach | transistors, every leaf but ldo_hold extracted |
+| Least saturation headroom of any mirror device through the load step | at least 0 | 15.618 | mV | fast sample 7 | met | transistors, every leaf but ldo_hold extracted |
+| Least saturation headroom of any mirror device through the load step at ss, 2.7 V and 125 C | at least 0 | 1.992 | mV | slow temp=125 sample 4 | met | transistors, every leaf but ldo_hold extracted |
+| Peak of VOUT while the supply rises and falls in 100 us and in 1 ms with the reference and bias present | at most 1.32 | 1.2316 | V | slow | met | transistors, every leaf but ldo_hold extracted |
 | Untrimmed output once the supply is up after each ramp | at least 1.14, at most 1.26 | 1.1992 | V | slow | met | transistors, every leaf but ldo_hold extracted |
 | Code read from open trim pins, at power-up and after the tester lets go | at least 16, at most 16 | 16 |  | tt | met | transistors, drawn leaves only, all extracted |
 | Code read after the tester drives the pins and lets go | at least 16, at most 16 | 16 |  | tt | met | transistors, drawn leaves only, all extracted |
-| Resistance from the selected tap to FB at the corner supply | at most 3 | 2.3089 | kOhm | slow | met | transistors, drawn leaves only, all extracted |
-| Largest gate voltage of any multiplexer device once the supply is up | at most 3.3 | 3.185 | V | fast | met | transistors, drawn leaves only, all extracted |
+| Resistance from the selected tap to FB at the corner supply | at most 3 | 2.3112 | kOhm | slow | met | transistors, drawn leaves only, all extracted |
+| Largest gate voltage of any multiplexer device once the supply is up | at most 3.3 | 3.1878 | V | fast | met | transistors, drawn leaves only, all extracted |
 | Largest gate-source or gate-drain voltage of any device in the macro, settled at 1 mA | at most 3.3 | 3.1405 | V | fast | met | transistors, every leaf but ldo_hold extracted |
-| Loop phase margin at 0.1 mA with the largest host capacitance allowed on VOUT | at least 45 | 56.297 | deg | fast chost=30p iload=0.0001 temp=-40 | met | transistors, every leaf but ldo_hold extracted |
-| Undershoot for the 0.1 to 10 mA load step with the largest host capacitance allowed on VOUT | at most 150 | 135.61 | mV | slow chost=30p temp=125 | met | transistors, every leaf but ldo_hold extracted |
+| Loop phase margin at 0.1 mA with the largest host capacitance allowed on VOUT | at least 45 | 63.545 | deg | fast chost=30p iload=0.0001 temp=-40 | met | transistors, every leaf but ldo_hold extracted |
+| Undershoot for the 0.1 to 10 mA load step with the largest host capacitance allowed on VOUT | at most 150 | 128.66 | mV | slow chost=30p temp=125 | met | transistors, every leaf but ldo_hold extracted |
 
-The output peak after the falling load edge misses its 1.32 V limit at the fast corner (1.324 V), and reaches 1.343 V at ss, 2.7 V and 125 C, which is not a row setting. Three kinds of change were tried (the Miller capacitor, its zero resistor and the pass-device width, in runs/loadstep_peak.md), and each that lowers the peak below 1.32 V costs the cold phase margin or the undershoot, so the row is shown out of reach with its best figure. Circuits on the rail must tolerate this peak for a short time after a fast load release (see the load step curve).
-
+The output peak after the falling load edge misses its 1.32 V limit at the fast corner (1.329 V), and reaches 1.345 V at ss, 2.7 V and 125 C, which is not a row setting. Three kinds of change were tried (the Miller capacitor, its zero resistor and the pass-device width, in runs/loadstep_peak.md), and each that lowered the peak below 1.32 V cost the cold phase margin or the undershoot, so the row is shown out of reach with its best figure. Circuits on the rail must tolerate this peak for a short time after a fast load release (see the load step curve).
 
 ## Trim procedure
 

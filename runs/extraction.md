@@ -77,16 +77,16 @@ Three changes followed the table above, each run at the worst setting of the row
 
 | Row | Setting | 4de1456 | overlap kept | split divider | feed-forward capacitor |
 |---|---|---|---|---|---|
-| undershoot | slow, 125 C | 135.05 mV | 153.32 mV | 150.04 mV | SPLIT_FF_US |
-| undershoot_host | slow, 125 C, 30 pF | 135.61 mV | 153.47 mV | | SPLIT_FF_HOST |
-| loadstep_peak | fast, 125 C | 1.3241 V | 1.3336 V | | SPLIT_FF_PEAK |
-| loadstep peak (not a row setting) | slow, 125 C | 1.3425 V | 1.3521 V | 1.3510 V | SPLIT_FF_PEAKSLOW |
-| phase_margin | fast, -40 C, 0.1 mA | 59.55 deg | 54.32 deg | | SPLIT_FF_PM |
-| phase_margin_host | fast, -40 C, 0.1 mA, 30 pF | 56.30 deg | 51.25 deg | | SPLIT_FF_PMH |
-| psrr_100k | slow, 125 C | 25.144 dB | 25.029 dB | | SPLIT_FF_PSRR |
-| mirror headroom (row mirror_margin_hot from the last step) | slow, 125 C, 8 samples | | 0.51 mV | | SPLIT_FF_MIR |
-| quiescent_current | tt | 117.29 uA | 117.29 uA | | SPLIT_FF_IQ |
+| undershoot | slow, 125 C | 135.05 mV | 153.32 mV | 150.04 mV | 127.06 mV |
+| undershoot_host | slow, 125 C, 30 pF | 135.61 mV | 153.47 mV | | 128.66 mV |
+| loadstep_peak | fast, 125 C | 1.3241 V | 1.3336 V | | 1.3288 V |
+| loadstep peak (not a row setting) | slow, 125 C | 1.3425 V | 1.3521 V | 1.3510 V | 1.3449 V |
+| phase_margin | fast, -40 C, 0.1 mA | 59.55 deg | 54.32 deg | | 68.47 deg |
+| phase_margin_host | fast, -40 C, 0.1 mA, 30 pF | 56.30 deg | 51.25 deg | | 63.55 deg |
+| psrr_100k | slow, 125 C | 25.144 dB | 25.029 dB | | 25.027 dB |
+| mirror headroom (row mirror_margin_hot from the last step) | slow, 125 C, 8 samples | | 0.51 mV | | 1.99 mV (sample 4) |
+| quiescent_current | tt | 117.29 uA | 117.29 uA | | 117.29 uA |
 
-The overlap kept is `pre_layout=1` in the merged ldo_pass, ldo_ea and ldo_trim_mux, and ldo_bias simulated on its merged netlist with the same switch in place of Magic's netlist, in one step (a tree with no commit of its own, because the switch lands with the feed-forward capacitor in commit 4e983cc). The peak at slow and 125 C in the first column comes from the same command on a clone of commit b5c99c9, whose circuits and netlists are those of 4de1456. The split divider is build/extracted/ldo_divider_split.spice from layout/split_couplings.tcl in place of the netlist with every capacitor moved to ground. It gave back 3.3 mV of the 4.0 mV that moving the couplings to ground had cost, and each run of the loadstep testbench took about a fifth longer (188 s of CPU against 165 s). The feed-forward capacitor is the 1 pF from VSENSE to FB in ldo_miller (runs/undershoot.md, attempt 1, where it was first run with the divider's couplings to ground).
+The overlap kept is `pre_layout=1` in the merged ldo_pass, ldo_ea and ldo_trim_mux, and ldo_bias simulated on its merged netlist with the same switch in place of Magic's netlist, in one step (a tree with no commit of its own, because the switch lands with the feed-forward capacitor in commit 4e983cc). The peak at slow and 125 C in the first column comes from the same command on a clone of commit b5c99c9, whose circuits and netlists are those of 4de1456. The split divider is build/extracted/ldo_divider_split.spice from layout/split_couplings.tcl in place of the netlist with every capacitor moved to ground. It gave back 3.3 mV of the 4.0 mV that moving the couplings to ground had cost, and each run of the loadstep testbench took about a fifth longer (188 s of CPU against 165 s). The feed-forward capacitor is the 1 pF from VSENSE to FB in ldo_miller (runs/undershoot.md, attempt 1, where it was first run with the divider's couplings to ground). Its column comes from the clean-clone CI run of commit defdca6, which also started every operating point from the guesses of benches/nodeset.inc (runs/operating_point.md), except the slow peak at 125 C, which comes from `signoff sim signoff/ldo.toml psrr loadstep mirrors loop iq model -j 5` on the same circuits.
 
 A blank cell is a row that was not run after that step.

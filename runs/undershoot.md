@@ -33,4 +33,6 @@ Once every merged netlist kept the kit's pre-layout overlap capacitance (`pre_la
 
 In both attempts the least mirror headroom at ss and 125 C is on the load mirror's output device ML2 in every sample.
 
-Attempt 1 is the feed-forward capacitor that the divider's floating resistor bodies had made by accident, drawn on purpose. FB sees the selected tap through 8.5 to 9.8 kOhm, the string's Thevenin resistance and the multiplexer's path, so 1 pF puts a zero near 8 to 10 MHz and a pole near 13 to 15 MHz, above the crossover of 3.4 to 4 MHz. FB then follows a fast drop of VOUT without the divider's delay, and the dip was 23.7 mV shallower, far more than the 5 to 10 mV that the design review had estimated from the lead alone. The same capacitor added 13 degrees of cold light-load margin, 11 with 30 pF, and the least mirror headroom at ss and 125 C rose from 0.51 to 2.15 mV. It has no DC path, so trim, accuracy and the quiescent current cannot see it, and the 100 kHz PSRR did not move. A larger capacitor was not tried: at 3 to 5 pF its zero reaches the crossover, where it raises the loop gain near 3 MHz and costs cold margin.
+Attempt 1 is the feed-forward capacitor that the divider's floating resistor bodies had made by accident, drawn on purpose. FB sees the selected tap through 8.5 to 9.8 kOhm, the string's Thevenin resistance and the multiplexer's path, so 1 pF puts a zero near 8 to 10 MHz and a pole near 13 to 15 MHz, above the crossover of 3.4 to 4 MHz. FB then follows a fast drop of VOUT without the divider's delay, and the dip was 23.7 mV shallower, far more than the 5 to 10 mV that the design review had estimated from its phase lead alone. The same capacitor added 13 degrees of cold light-load margin, 11 with 30 pF, and the least mirror headroom at ss and 125 C rose from 0.51 to 2.15 mV. It has no DC path, so trim, accuracy and the quiescent current cannot see it, and the 100 kHz PSRR did not move. A larger capacitor was not tried: at 3 to 5 pF its zero reaches the crossover, where it raises the loop gain near 3 MHz and costs cold margin.
+
+The committed tree joined attempt 1 with the divider's couplings split onto its resistors' terminals (runs/extraction.md) and with operating points started from guesses (runs/operating_point.md). Its clean-clone CI run (commit defdca6) gave undershoot 127.06 mV and undershoot_host 128.66 mV, both at slow and 125 C, loadstep_peak 1.3288 V at fast, phase_margin 68.47 deg at fast, -40 C and 0.1 mA, phase_margin_host 63.55 deg at fast and -40 C, psrr_100k 25.027 dB at slow and 125 C, mirror_margin_hot 1.99 mV (sample 4) and quiescent_current 117.29 uA. The pre-trim error with mismatch was 0.25 % at most, well inside the trim range.
