@@ -118,7 +118,7 @@ The table below is build/signoff/ldo/spec/table.md as `signoff run signoff/ldo.t
 | Loop phase margin at 0.1 mA with the largest host capacitance allowed on VOUT | at least 45 | 63.545 | deg | fast chost=30p iload=0.0001 temp=-40 | 63.545 | 74.338 | met on the schematic |
 | Undershoot for the 0.1 to 10 mA load step with the largest host capacitance allowed on VOUT | at most 150 | 128.66 | mV | slow chost=30p temp=125 | 72.55 | 128.66 | met on the schematic |
 
-Every testbench that needs the whole macro's operating point (psrr, loadstep, loop, iq, mirrors, the macro deck of the model testbench and both starts of each trim run) starts Newton from the guesses in benches/nodeset.inc, straight lines in the supply and the temperature fitted over the three corners, and ngspice takes the optran ramp of benches/optran.inc (every source ramped over 40 us and settled for 20 us) only where Newton fails. In that run Newton failed from the guesses in 3 of the 32 mirrors runs and 5 of the 108 trim runs, all at ss and -40 C with a mismatch sample, and those took the ramp (signoff noted it for the mirrors testbench). The model testbench's block deck has no guesses and took the ramp at 10 of its 12 settings. runs/operating_point.md compares the two ways on the same netlists. The load-step, loop and 100 kHz PSRR figures agree to the fifth digit, the 1 kHz PSRR at slow and -40 C to the third, and the trim outputs are 90 to 140 uV higher, because the ramp left the hold's node hn unsettled and VOUT was still creeping by a few uV a microsecond when the old settling check took it as settled.
+Every testbench that needs the whole macro's operating point (psrr, loadstep, loop, iq, mirrors, the macro deck of the model testbench and both starts of each trim run) starts Newton from the guesses in benches/nodeset.inc, straight lines in the supply and the temperature fitted over the three corners, and ngspice takes the optran ramp of benches/optran.inc (every source ramped over 20 us and settled for 20 us more) only where Newton fails. In that run Newton failed from the guesses in 3 of the 32 mirrors runs and 5 of the 108 trim runs, all at ss and -40 C with a mismatch sample, and those took the ramp (signoff noted it for the mirrors testbench). The model testbench's block deck has no guesses and took the ramp at 10 of its 12 settings. runs/operating_point.md compares the two ways on the same netlists. The load-step, loop and 100 kHz PSRR figures agree to the fifth digit, the 1 kHz PSRR at slow and -40 C to the third, and the trim outputs are 90 to 140 uV higher, because the ramp left the hold's node hn unsettled and VOUT was still creeping by a few uV a microsecond when the old settling check took it as settled.
 
 The same CI run signed off every drawn leaf. Each of the seven analog configurations ended SIGNOFF PASS, with zero DRC errors and an LVS match for every cell that it lists, from its extracted layouts, ldo_ea, ldo_bias, ldo_pass and ldo_trim_mux on their merged netlists:
 

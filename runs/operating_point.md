@@ -48,6 +48,10 @@ Each pair below was made on the same netlists (those of commit 3d803a4, with the
 
 The codes are the same, but the outputs are 90 to 140 uV higher and differ in the fourth digit that the table prints, so the two ways do not give the same figures. The ramp's figures are the unsettled ones. In the "before" runs code 16 read 73 to 84 uV higher when it was verified than when it was first read, while the readings of the "after" runs agree within 15 uV. A transient of the "before" deck at tt and code 16, held at 3.3 V and 1 mA for 400 us (`ngspice -b` on the run's trim.sp with a `tran 20n 400u uic` and a few `meas` lines), gave VOUT of 1.199352 V at 40 us, 1.199402 V at 100 us, 1.199416 V at 200 us and 1.199422 V at 400 us, while the hold's node hn fell only from 0.298 to 0.211 V. It creeps towards the 1.1994266 V that the operating point gives, more slowly than the 10 uV a microsecond that the settling check can see. The trim figures therefore change by up to 0.14 mV (0.012 %) with this change, against a ±18 mV accuracy band.
 
+## In the sign-off
+
+In the clean-clone CI run of commit defdca6, Newton failed from the guesses in 3 of the 32 mirrors runs (slow, -40 C, samples 3, 6 and 8) and in 5 of the 108 trim runs (slow, -40 C, samples 3, 6 and 8 at 2.7 V and samples 4 and 5 at 3.6 V), and those runs took the ramp. Every other run of the testbenches above started from Newton. The model testbench's block deck has no guesses and took the ramp at 10 of its 12 settings. The CI run of the commit before it had stopped on the trim run of sample 4 at 3.6 V, where ngspice's own transient operating point stopped at once (doc/failures/trim-start-from-guesses-at-cold.md), so the trim testbench now sets the ramp of benches/optran.inc as its fallback.
+
 ## Saving
 
 Applied to the minutes of each testbench in the README's timing table, the fractions saved above give about 3.8 CPU minutes for loadstep (31 %), 6.9 for loop (81 %, two operating points a run), 0.9 for psrr (61 %), 1.6 for model (20 %), 19 for trim (33 %) and, if mirrors and iq save as much as loadstep, 5.7 and 0.1 more: about 38 of the 117 CPU minutes of signoff/ldo.toml. The CPU times above were measured while other runs shared the machine, so they are estimates.
