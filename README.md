@@ -136,20 +136,22 @@ The largest distance from an N+ area to a substrate tie is 13.1 um in ldo_ea, 6.
 
 ## Run time
 
-The CI run of commit defdca6 took 44.3 minutes wall and 254.8 CPU minutes (252.6 user, 2.3 system) on this 8-core machine, while a second sign-off of an older commit shared the machine at a lower priority for all but its last minutes, which lengthened its wall time. The CI run of the commit before it, ab2d909, with the machine to itself, took 41.0 minutes wall and 242.4 CPU minutes (240.1 user, 2.3 system), and stopped on the one trim run that the next commit mended (doc/failures/trim-start-from-guesses-at-cold.md). Both are above the 30 minutes and about 130 CPU minutes that CI aims at, and the item stands in signoff/pending. CALIBRATION
+The clean-clone CI run of commit 02f9bf9, the last that changed more than documents, took 37.7 minutes wall and 214.2 CPU minutes (212.2 user, 2.0 system) on this 8-core machine and gave the same results table as the run of defdca6. A second sign-off shared the machine at a lower priority for most of it, as it did for the run of defdca6 (44.3 minutes wall, 254.8 CPU minutes). The run of ab2d909, with the machine to itself, took 41.0 minutes wall and 242.4 CPU minutes, and stopped on the one trim run that defdca6 mended (doc/failures/trim-start-from-guesses-at-cold.md). The CPU time of one workload moved by a sixth from run to run here.
 
-| Step | Wall, defdca6 | CPU, defdca6 | Wall, ab2d909 | CPU, ab2d909 |
+This machine runs the same work about 2.9 times slower than the one that measured the last release. The second sign-off was `signoff run signoff/ldo.toml -j 8` on a clone of the release's commit b5c99c9: it took 336.1 CPU minutes of user time here, where that release's README gives 118.5 CPU minutes for the same configuration. On this machine the configuration now takes 196 to 235 CPU minutes against the release's 336, 30 to 42 percent less, although it adds the row mirror_margin_hot (8 runs) and the divider's split netlist (about a fifth more time in each run that holds it). Both runs are still above the 30 minutes and about 130 CPU minutes that CI aims at, and the item stands in signoff/pending.
+
+| Step | Wall, 02f9bf9 | CPU, 02f9bf9 | Wall, ab2d909 | CPU, ab2d909 |
 |---|---|---|---|---|
-| `make sim` on the clean clone (netlists, layouts, extractions, start-up at tt) | 267 s | 271 s | 267 s | 270 s |
-| trim procedure and testbench arithmetic tests (tcltest, 337 cases) | 32 s | 31 s | 31 s | 31 s |
-| signoff/ldo.toml | 2,042 s | 14,086 s | 1,866 s | 13,395 s |
-| signoff/ldo_ea.toml | 24 s | 60 s | 23 s | 54 s |
-| signoff/ldo_bias.toml | 17 s | 59 s | 18 s | 58 s |
-| signoff/ldo_pass.toml | 23 s | 49 s | 24 s | 50 s |
-| signoff/ldo_miller.toml | 21 s | 44 s | 22 s | 42 s |
+| `make sim` on the clean clone (netlists, layouts, extractions, start-up at tt) | 250 s | 253 s | 267 s | 270 s |
+| trim procedure and testbench arithmetic tests (tcltest, 337 cases) | 29 s | 29 s | 31 s | 31 s |
+| signoff/ldo.toml | 1,697 s | 11,771 s | 1,866 s | 13,395 s |
+| signoff/ldo_ea.toml | 22 s | 52 s | 23 s | 54 s |
+| signoff/ldo_bias.toml | 17 s | 52 s | 18 s | 58 s |
+| signoff/ldo_pass.toml | 22 s | 50 s | 24 s | 50 s |
+| signoff/ldo_miller.toml | 19 s | 42 s | 22 s | 42 s |
 | signoff/ldo_cout.toml | 17 s | 38 s | 13 s | 34 s |
-| signoff/ldo_divider.toml | 22 s | 59 s | 17 s | 52 s |
-| signoff/ldo_trim_mux.toml | 189 s | 582 s | 172 s | 549 s |
+| signoff/ldo_divider.toml | 18 s | 48 s | 17 s | 52 s |
+| signoff/ldo_trim_mux.toml | 164 s | 507 s | 172 s | 549 s |
 
 The time of each testbench of signoff/ldo.toml in the run of defdca6, from the first and last file that each run wrote in its run folder (one ngspice thread a run, so it is a run's wall time, lengthened by the shared machine). The AC testbenches (loop, psrr) write their files only at the end and read short.
 
@@ -266,7 +268,7 @@ ldotrim::verify $code                     ;# reads the code again against 1.2 V 
 Everything not met is listed in signoff/pending, which CI prints. In short:
 
 - The peak of VOUT after the falling load edge is 1.329 V at the fast corner and 1.345 V at ss, 2.7 V and 125 C (not a row setting), with every drawn leaf extracted and the gate overlap kept, above the 1.32 V kept for the 1.2 V devices on the rail. Seven attempts, each with its run, and the analysis that shows the row out of reach within the quiescent-current limit are in runs/loadstep_peak.md, and the row carries `out_of_reach` in signoff/ldo.toml. The analysis of the peak itself is in doc/failures/overshoot-peak-fast.md. The feed-forward capacitor has since freed cold phase margin and undershoot that a smaller Cc could spend on the peak, which has not been tried.
-- The CI run takes 41 to 44 minutes wall and 242 to 255 CPU minutes on the 8-core machine that measured it, above the 30 minutes and about 130 CPU minutes aimed at (see "Run time").
+- The CI run takes 38 to 44 minutes wall and 214 to 255 CPU minutes on the 8-core machine that measured it, above the 30 minutes and about 130 CPU minutes aimed at, on a machine that runs the release's own sign-off 2.9 times slower than the one that measured it (see "Run time").
 - While the hold is asserted with IBIAS absent and VIN at 3.6 V, the pass device is off with its gate at VIN and its drain at 0 V, and 14 devices see more than 3.3 V across a gate. The gates testbench judges only the released state. The datasheet tells you to apply IBIAS with VIN.
 - Not built yet, and listed as such: the enable mode with its five rows, the drawn start-up hold, the assembled macro with its LEF and its own configuration, and the regulation rows (load and line regulation, line transient, output noise).
 
