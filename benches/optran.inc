@@ -2,6 +2,8 @@
 * testbench that needs one, with benches/nodeset.inc in its netlist
 
 * set the guesses to the run's temperature
+* The reset drops every save and alter of the control block before it, so a
+* testbench issues those after this include.
 alterparam optemp = $temp
 reset
 
