@@ -212,3 +212,8 @@ The plan of the regulator was reviewed before design work by reviewers who had n
      - a met row lost, mirrors out of saturation
      - The capacitor is 1 pF, with its zero near 8 to 10 MHz, and the mirrors run at ss and 125 C as well (G5).
      - rows phase_margin, phase_margin_host, mirror_margin_hot
+   * - I1
+     - A 10 mA current-sink load at -40 C leaves under 45 degrees of phase margin, and MN_A4's gate (TRIM4 input) charges above 3.3 V at ff, 3.6 V, -40 C.
+     - specification missed unseen
+     - None yet, see the datasheet.
+     - signoff/pending

@@ -77,7 +77,7 @@ Magic gives each rppd body of the divider a net of its own that only capacitors 
 | IBIAS | about 0.8 V | sinks the 5 uA bias current |
 | TRIM4 to TRIM0 | 0 or VIN | trim code, static. Open pins read 16, the untrimmed code. A higher code gives a higher output |
 
-The kit states no gate rating above 3.3 V. At 3.6 V input and settled at 1 mA, no gate-source or gate-drain voltage in the macro exceeds 3.14 V (row gate_stress). While the hold is asserted with IBIAS absent, the pass device is off with VIN across its gate and drain, and other devices see more than 3.3 V too (see the open items).
+The kit states no gate rating above 3.3 V. At 3.6 V input and 125 C, settled at 1 mA, no gate-source or gate-drain voltage in the macro exceeds 3.14 V (row gate_stress). At 3.6 V and -40 C with fast transistors, the gate of MN_A4 in the TRIM4 input stage settles above the 3.3 V rating within about 10 s, because only leakage holds its node (see the datasheet). While the hold is asserted with IBIAS absent, the pass device is off with VIN across its gate and drain, and other devices see more than 3.3 V too (see the open items).
 
 ## Power-up and power-down
 
@@ -117,6 +117,8 @@ The table below is build/signoff/ldo/spec/table.md as `signoff run signoff/ldo.t
 | Largest gate-source or gate-drain voltage of any device in the macro, settled at 1 mA | at most 3.3 | 3.1405 | V | fast | 1.967 | 3.1405 | met on the schematic |
 | Loop phase margin at 0.1 mA with the largest host capacitance allowed on VOUT | at least 45 | 63.545 | deg | fast chost=30p iload=0.0001 temp=-40 | 63.545 | 74.338 | met on the schematic |
 | Undershoot for the 0.1 to 10 mA load step with the largest host capacitance allowed on VOUT | at most 150 | 128.66 | mV | slow chost=30p temp=125 | 72.55 | 128.66 | met on the schematic |
+
+The phase-margin rows load VOUT with a resistor of 1.2 V over the load current. With a constant-current load of 10 mA at -40 C, the phase margin falls below 45 degrees at the slow corner and with fast transistors and worst-case passives, which fails the specification (see the open items).
 
 Every testbench that needs the whole macro's operating point (psrr, loadstep, loop, iq, mirrors, the macro deck of the model testbench and both starts of each trim run) starts Newton from the guesses in benches/nodeset.inc, straight lines in the supply and the temperature fitted over the three corners, and ngspice takes the optran ramp of benches/optran.inc (every source ramped over 20 us and settled for 20 us more) only where Newton fails. In that run Newton failed from the guesses in 3 of the 32 mirrors runs and 5 of the 108 trim runs, all at ss and -40 C with a mismatch sample, and those took the ramp (signoff noted it for the mirrors testbench). The model testbench's block deck has no guesses and took the ramp at 10 of its 12 settings. runs/operating_point.md compares the two ways on the same netlists. The load-step, loop and 100 kHz PSRR figures agree to the fifth digit, the 1 kHz PSRR at slow and -40 C to the third, and the trim outputs are 90 to 140 uV higher, because the ramp left the hold's node hn unsettled and VOUT was still creeping by a few uV a microsecond when the old settling check took it as settled.
 
@@ -270,6 +272,8 @@ Everything not met is listed in signoff/pending, which CI prints. In short:
 - The peak of VOUT after the falling load edge is 1.329 V at the fast corner and 1.345 V at ss, 2.7 V and 125 C (not a row setting), with every drawn leaf extracted and the gate overlap kept, above the 1.32 V kept for the 1.2 V devices on the rail. Seven attempts, each with its run, and the analysis that shows the row out of reach within the quiescent-current limit are in runs/loadstep_peak.md, and the row carries `out_of_reach` in signoff/ldo.toml. The analysis of the peak itself is in doc/failures/overshoot-peak-fast.md. The feed-forward capacitor has since freed cold phase margin and undershoot that a smaller Cc could spend on the peak, which has not been tried.
 - The CI run takes 38 to 44 minutes wall and 214 to 255 CPU minutes on the 8-core machine that measured it, above the 30 minutes and about 130 CPU minutes aimed at, on a machine that runs the release's own sign-off 2.9 times slower than the one that measured it (see "Run time").
 - While the hold is asserted with IBIAS absent and VIN at 3.6 V, the pass device is off with its gate at VIN and its drain at 0 V, and 14 devices see more than 3.3 V across a gate. The gates testbench judges only the released state. The datasheet tells you to apply IBIAS with VIN.
+- With a constant-current load of 10 mA at -40 C in place of the loop testbench's resistor, the phase margin is 41.9 degrees at the slow corner and 37.9 degrees at ff, 3.6 V with worst-case passives (scratch runs of the loop testbench with every drawn leaf extracted). The rows pass only with the resistor.
+- At 3.6 V and -40 C with fast transistors, the gate of MN_A4 in the TRIM4 input stage charges to 3.38 V through the subthreshold current of MN_IN4 (a scratch transient of the input stage alone, its rail held at the macro's 2.93 V). The gates and trim-pins testbenches do not reach that state.
 - Not built yet, and listed as such: the enable mode with its five rows, the drawn start-up hold, the assembled macro with its LEF and its own configuration, and the regulation rows (load and line regulation, line transient, output noise).
 
 The design review, with the test or run that covers each finding, is in doc/design_review.rst. Each design failure met so far has a short note in doc/failures/.

@@ -67,6 +67,8 @@ Drive the trim pins from your input-supply domain (a fuse bank or a test registe
 
 The loop is compensated for the macro's own 100 pF. With 30 pF of host capacitance the phase margin at 0.1 mA and the undershoot of a 0.1 to 10 mA step still meet their limits (the two host-capacitance rows of the results). Larger host capacitance lowers the light-load phase margin, so keep decoupling on the rail within 30 pF and place it close to VOUT.
 
+The phase-margin rows hold with a resistive load of 1.2 V over the load current. With a constant-current load of 10 mA at -40 C, the phase margin falls below 45 degrees at the slow corner and with fast transistors and worst-case passives, which fails the specification's 45 degrees.
+
 ## Quiescent current
 
 The macro draws its quiescent current from VIN through four blocks, and the divider's 40 uA from VOUT through the pass device. The table gives each block's share at tt (3.3 V, 25 C), from the terminal currents of its own devices (`make iq-branches` on commit b1508f0, every leaf but the hold extracted, recorded in runs/quiescent_branches.md). The bias branch counts the 5 uA that the host sends into IBIAS, because the bench draws it from VIN.
@@ -153,7 +155,9 @@ These levels come from scratch runs of the 1 ms cycle on the schematic. The peak
 
 ## Gate rating at 3.6 V
 
-The PDK gives sg13_hv devices a 3.3 V gate rating (PMOS at L of 0.5 um or more, NMOS at 0.6 um or more) and states no rating above 3.3 V. With the macro running at 3.6 V and 1 mA, no gate-source or gate-drain voltage in the macro and no multiplexer gate exceeds 3.3 V (the two gate-voltage rows of the results). The trim inverters run from an internal rail about 0.7 V below VIN for this reason.
+The PDK gives sg13_hv devices a 3.3 V gate rating (PMOS at L of 0.5 um or more, NMOS at 0.6 um or more) and states no rating above 3.3 V. With the macro running at 3.6 V, 125 C and 1 mA, no gate-source or gate-drain voltage in the macro and no multiplexer gate exceeds 3.3 V (the two gate-voltage rows of the results, whose fast corner is at 125 C). The trim inverters run from an internal rail about 0.7 V below VIN for this reason.
+
+At 3.6 V and -40 C with fast transistors, the gate of MN_A4 in the TRIM4 input stage settles above the 3.3 V rating, because only leakage holds its node. With TRIM4 high, the input NMOS (MN_IN4) keeps charging the node by its subthreshold current above the internal rail less a threshold, and when cold the junction leakage that discharges it is too small to hold it down. The node takes about 10 s to get there, so no transient testbench reaches it, and in an operating point with the 1 TOhm shunt from every node to ground that the testbenches add, ngspice puts it near 2.2 V (a scratch transient of the input stage alone, its rail held at the macro's 2.93 V and without the shunt, and a scratch operating point of the whole macro with every drawn leaf extracted, both at ff, 3.6 V and -40 C).
 
 While the hold is asserted, the pass device is off with its gate at VIN and its drain at 0 V. If VIN stands at 3.6 V with IBIAS absent, that puts 3.41 to 3.60 V across the gate of the pass device and of 13 other devices (a scratch run of the gates testbench at the fast corner with the core extracted). Apply IBIAS with VIN, or keep VIN at 3.3 V or below until IBIAS is present.
 
