@@ -77,7 +77,7 @@ Magic gives each rppd body of the divider a net of its own that only capacitors 
 | IBIAS | about 0.8 V | sinks the 5 uA bias current |
 | TRIM4 to TRIM0 | 0 or VIN | trim code, static. Open pins read 16, the untrimmed code. A higher code gives a higher output |
 
-The kit states no gate rating above 3.3 V. At 3.6 V input and 125 C, settled at 1 mA, no gate-source or gate-drain voltage in the macro exceeds 3.14 V (row gate_stress). At 3.6 V and -40 C with fast transistors, the gate of MN_A4 in the TRIM4 input stage settles above the 3.3 V rating within about 10 s, because only leakage holds its node (see the datasheet). While the hold is asserted with IBIAS absent, the pass device is off with VIN across its gate and drain, and other devices see more than 3.3 V too (see the open items).
+The kit states no gate rating above 3.3 V. At 3.6 V input and 125 C, settled at 1 mA, no gate-source or gate-drain voltage in the macro exceeds 3.14 V (row gate_stress). At 3.6 V and -40 C with fast transistors, the gate of MN_A4 in the TRIM4 input stage settles above the 3.3 V rating, because only leakage holds its node (see the open items). While the hold is asserted with IBIAS absent, the pass device is off with VIN across its gate and drain, and other devices see more than 3.3 V too (see the open items).
 
 ## Power-up and power-down
 
@@ -138,7 +138,7 @@ The largest distance from an N+ area to a substrate tie is 13.1 um in ldo_ea, 6.
 
 ## Run time
 
-The clean-clone CI run of commit 02f9bf9, the last that changed more than documents, took 37.7 minutes wall and 214.2 CPU minutes (212.2 user, 2.0 system) on this 8-core machine and gave the same results table as the run of defdca6. A second sign-off shared the machine at a lower priority for most of it, as it did for the run of defdca6 (44.3 minutes wall, 254.8 CPU minutes). The run of ab2d909, with the machine to itself, took 41.0 minutes wall and 242.4 CPU minutes, and stopped on the one trim run that defdca6 mended (doc/failures/trim-start-from-guesses-at-cold.md). The CPU time of one workload moved by a sixth from run to run here.
+The clean-clone CI run of commit 02f9bf9, the last that changed more than documents, took 37.7 minutes wall and 214.2 CPU minutes (212.2 user, 2.0 system) on this 8-core machine and gave the same results table as the run of defdca6. A second sign-off shared the machine at a lower priority for most of it, as it did for the run of defdca6 (44.3 minutes wall, 254.8 CPU minutes). The run of ab2d909, with the machine to itself, took 41.0 minutes wall and 242.4 CPU minutes, and stopped on the one trim run that defdca6 mended (doc/failures/trim-start-from-guesses-at-cold.md). The CPU time of one workload moved by a sixth from run to run here. The clean-clone CI run of f22c2b5, which changed documents only, took 35.0 minutes wall and 217.0 CPU minutes (214.9 user, 2.1 system) with the machine to itself, and gave the same results table.
 
 This machine runs the same work about 2.9 times slower than the one that measured the last release. The second sign-off was `signoff run signoff/ldo.toml -j 8` on a clone of the release's commit b5c99c9: it took 336.1 CPU minutes of user time here, where that release's README gives 118.5 CPU minutes for the same configuration. On this machine the configuration now takes 196 to 235 CPU minutes against the release's 336, 30 to 42 percent less, although it adds the row mirror_margin_hot (8 runs) and the divider's split netlist (about a fifth more time in each run that holds it). Both runs are still above the 30 minutes and about 130 CPU minutes that CI aims at, and the item stands in signoff/pending.
 
@@ -270,10 +270,10 @@ ldotrim::verify $code                     ;# reads the code again against 1.2 V 
 Everything not met is listed in signoff/pending, which CI prints. In short:
 
 - The peak of VOUT after the falling load edge is 1.329 V at the fast corner and 1.345 V at ss, 2.7 V and 125 C (not a row setting), with every drawn leaf extracted and the gate overlap kept, above the 1.32 V kept for the 1.2 V devices on the rail. Seven attempts, each with its run, and the analysis that shows the row out of reach within the quiescent-current limit are in runs/loadstep_peak.md, and the row carries `out_of_reach` in signoff/ldo.toml. The analysis of the peak itself is in doc/failures/overshoot-peak-fast.md. The feed-forward capacitor has since freed cold phase margin and undershoot that a smaller Cc could spend on the peak, which has not been tried.
-- The CI run takes 38 to 44 minutes wall and 214 to 255 CPU minutes on the 8-core machine that measured it, above the 30 minutes and about 130 CPU minutes aimed at, on a machine that runs the release's own sign-off 2.9 times slower than the one that measured it (see "Run time").
+- The CI run takes 35 to 44 minutes wall and 214 to 255 CPU minutes on the 8-core machine that measured it, above the 30 minutes and about 130 CPU minutes aimed at, on a machine that runs the release's own sign-off 2.9 times slower than the one that measured it (see "Run time").
 - While the hold is asserted with IBIAS absent and VIN at 3.6 V, the pass device is off with its gate at VIN and its drain at 0 V, and 14 devices see more than 3.3 V across a gate. The gates testbench judges only the released state. The datasheet tells you to apply IBIAS with VIN.
-- With a constant-current load of 10 mA at -40 C in place of the loop testbench's resistor, the phase margin is 41.9 degrees at the slow corner and 37.9 degrees at ff, 3.6 V with worst-case passives (scratch runs of the loop testbench with every drawn leaf extracted). The rows pass only with the resistor.
-- At 3.6 V and -40 C with fast transistors, the gate of MN_A4 in the TRIM4 input stage charges to 3.38 V through the subthreshold current of MN_IN4 (a scratch transient of the input stage alone, its rail held at the macro's 2.93 V). The gates and trim-pins testbenches do not reach that state.
+- With a constant-current load of 10 mA at -40 C in place of the loop testbench's resistor, the phase margin is 41.9 degrees at the slow corner and 37.9 degrees at ff, 3.6 V with worst-case passives (scratch runs of the loop testbench with every drawn leaf extracted).
+- At 3.6 V and -40 C with fast transistors, the gate of MN_A4 in the TRIM4 input stage charges to 3.38 V in about 10 s through the subthreshold current of MN_IN4 (a scratch transient of the input stage alone, its rail held at the macro's 2.93 V). The gates and trim-pins testbenches do not reach that state (see the datasheet).
 - Not built yet, and listed as such: the enable mode with its five rows, the drawn start-up hold, the assembled macro with its LEF and its own configuration, and the regulation rows (load and line regulation, line transient, output noise).
 
 The design review, with the test or run that covers each finding, is in doc/design_review.rst. Each design failure met so far has a short note in doc/failures/.

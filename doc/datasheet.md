@@ -155,7 +155,7 @@ These levels come from scratch runs of the 1 ms cycle on the schematic. The peak
 
 ## Gate rating at 3.6 V
 
-The PDK gives sg13_hv devices a 3.3 V gate rating (PMOS at L of 0.5 um or more, NMOS at 0.6 um or more) and states no rating above 3.3 V. With the macro running at 3.6 V, 125 C and 1 mA, no gate-source or gate-drain voltage in the macro and no multiplexer gate exceeds 3.3 V (the two gate-voltage rows of the results, whose fast corner is at 125 C). The trim inverters run from an internal rail about 0.7 V below VIN for this reason.
+The PDK gives sg13_hv devices a 3.3 V gate rating (PMOS at L of 0.5 um or more, NMOS at 0.6 um or more) and states no rating above 3.3 V. With the macro running at 3.6 V, 125 C and 1 mA, no gate-source or gate-drain voltage in the macro and no multiplexer gate exceeds 3.3 V (the two gate-voltage rows of the results). The trim inverters run from an internal rail about 0.7 V below VIN for this reason.
 
 At 3.6 V and -40 C with fast transistors, the gate of MN_A4 in the TRIM4 input stage settles above the 3.3 V rating, because only leakage holds its node. With TRIM4 high, the input NMOS (MN_IN4) keeps charging the node by its subthreshold current above the internal rail less a threshold, and when cold the junction leakage that discharges it is too small to hold it down. The node takes about 10 s to get there, so no transient testbench reaches it, and in an operating point with the 1 TOhm shunt from every node to ground that the testbenches add, ngspice puts it near 2.2 V (a scratch transient of the input stage alone, its rail held at the macro's 2.93 V and without the shunt, and a scratch operating point of the whole macro with every drawn leaf extracted, both at ff, 3.6 V and -40 C).
 
